@@ -12,6 +12,7 @@ xref ibias ibias vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.
 xtail tail ibias vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u $ 3x ref, low density keeps V_SD,sat near 0.1 V at ss_cold
 xin_p fold_out inp tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ moderate inversion, V_SG under 0.55 V at ss_cold
 xin_n fold_mirror inn tail tail sg13_lv_pmos w=40u l=0.3u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ matches in_p
+xtail_cap tail vdda cap_cmim w=10u l=10u $ 0.15 pF, holds the tail still above 1 GHz, where inn otherwise reached fold_out through in_p and the loop rose back to +0.4 dB at 2.5 GHz (ss, bcs passives)
 
 * folded cascode
 xsink_out sink_out vbn vssa vssa sg13_lv_nmos w=35u l=2u ng=7 as=7.4p ad=7.4p ps=43u pd=43u $ 3.5x dio_bn, half the tail plus 20 uA of cascode branch
