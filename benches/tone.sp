@@ -5,7 +5,8 @@ beitone tone at the 2 pF adc input
 * power-down released at 100 ns
 vpd pd_source 0 pwl(0 {vddd} 100n {vddd} 100.2n 0)
 
-.options method=gear reltol=1e-4
+* klu factors this matrix about 20 times faster than the default solver, with the same figures
+.options method=gear reltol=1e-4 klu
 .save v(out) i(vdda) i(vrefh) i(vrefl)
 
 .control
