@@ -9,7 +9,7 @@ all: build
 
 include logic/logic.mk
 
-build: sequencer-cosim
+build: sequencer-cosim layout
 
 # benches, one corner
 tone powerdown: build
@@ -20,6 +20,21 @@ buffer-loop:
 
 bias-startup:
 	signoff sim signoff/beitone.toml bias_startup --corner $(CORNER)
+
+# block benches at the crossings of the corner ranges, outside ci
+.PHONY: crossings
+crossings: build
+	$(PYTHON) benches/crossings.py
+
+# drawn core from the kit's pcells; the pcell loader writes under TMPDIR, so the rule gives it its own
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py model/ladder.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py
 
 # tests, then sign-off of every configuration
 test: unit signoff

@@ -1,5 +1,8 @@
 * core: the ladder and its four switch arrays, the drawn block
 
+.include ladder.spice
+.include switch_array.spice
+
 .subckt core refh refl bias_en
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31

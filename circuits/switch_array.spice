@@ -18,27 +18,23 @@ xgate12 tap12 col en12 vdda vssa switch_gate
 xgate13 tap13 col en13 vdda vssa switch_gate
 xgate14 tap14 col en14 vdda vssa switch_gate
 xgate15 tap15 col en15 vdda vssa switch_gate
-
-* column wire estimate
-* 16 gates at a 3 um pitch, about 50 um of metal 1
-ccol col vssa 5f
 .ends switch_array
 
-* the gate turns off faster than it turns on, so a column never joins two taps
+* the gate turns off before the next one turns on, so a column never joins two taps
+* the least gap is 0.29 ns at tt, 0.43 ns at ss_cold and 0.31 ns at ff_hot (core_steps, schematic),
+* more than the 0.26 ns and 0.10 ns that the routed enables may differ at the slow and fast corners
 .subckt switch_gate tap col en vdda vssa
 
 * transmission gate
-* nmos carries the 0.16 to 0.39 V signal, pmos of equal area cancels most of its gate charge
-xnsw tap gate col vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpsw tap gate_b col vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnsw tap gate col vssa sg13_lv_nmos w=0.6u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ l = 0.25 has a lower threshold than minimum length, 2.5 to 6.9 kohm over the taps at ss_cold where l = 0.13 gives 2.7 to 13.5
+xpsw tap gate_b col vdda sg13_lv_pmos w=0.15u l=0.13u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ minimum, it hardly conducts at 0.15 to 0.4 V and its drain loads the column
 
-* first inverter, drives the pmos gate
-* wide pull-up turns the pmos off fast, minimum pull-down turns it on late and leaks least
-xinv1p gate_b en vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xinv1n gate_b en vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* first inverter and delay, drives the pmos gate
+xinv1p gate_b en vdda vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, so the turn-off stays fast with the delay capacitor on gate_b
+xinv1n gate_b en vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ slow discharge sets the turn-on delay, a longer nmos leaks more at ff_hot
+xdelay vdda gate_b vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate capacitor, unbiased while the switch is off, so it adds no leakage in power-down
 
-* second inverter, drives the nmos gate
-* long weak pull-up turns the nmos on late and cuts leakage at ff_hot, wide pull-down turns it off fast
-xinv2p gate gate_b vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xinv2n gate gate_b vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* second inverter, drives the nmos gate with a sharp edge
+xinv2p gate gate_b vdda vdda sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l = 0.3 keeps its leakage near 1 nA at ff_hot
+xinv2n gate gate_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ fast turn-off
 .ends switch_gate

@@ -58,3 +58,98 @@ The start-up bench took over 15 minutes at ss_cold, with every point of the trip
 The start-up latch allows a dead DC state.
    Cause: a latched start-up has two stable DC solutions by design.
    Fix: the loop bench steers its operating point with a nodeset and prints nothing if the output is more than 10 mV off its input. The start-up itself is shown in the transient of benches/bias_startup.sp.
+
+Switch arrays
+-------------
+
+Step timing at ss_cold followed the tap voltage, which gave HD2 of -58 dBc at a column and -67.6 dBc at out.
+   Cause: the NMOS gate of each transmission gate rose slowly through a long, weak pull-up, so the instant at which it passed its tap voltage plus a threshold moved with the tap (0.87 ns after the clock edge at the lowest tap, 1.42 ns at the highest).
+   Fix: the turn-on delay now comes from a slow first stage (a minimum NMOS discharging a 2 x 2 um PMOS gate capacitor), and the last inverter drives the NMOS gate with a sharp edge. The instant at which the incoming switch conducts moves by 0.06 to 0.07 ns over the taps (core_steps, schematic).
+
+Sharp gate edges alone left the step timing tied to the tap at ss_cold.
+   Cause: the transmission gate's resistance rose from 2.7 kOhm at the lowest tap to 13.5 kOhm at the highest (NMOS 0.6/0.13 um with body effect, PMOS off at 0.4 V), which moved the column settling by about 0.4 ns.
+   Fix: NMOS 0.6/0.25 um, whose threshold is lower at that length in this kit, giving 2.5 to 6.9 kOhm. The PMOS went to 0.15 um to keep the column under 50 fF.
+
+A four-inverter driver leaked 0.45 uA over the 64 cells at ff_hot.
+   Cause: every inverter whose input is low in power-down leaves an NMOS off. Minimum size leaks 2.2 nA, and a longer NMOS leaks more (18 nA at 0.5 to 1 um).
+   Fix: two inverters, with a PMOS gate capacitor for the delay. The 64 cells leak 238 nA.
+
+With a stacked pull-down, the four-inverter cell doubled the simulation time and the tone bench ran past its 20 minutes.
+   Cause: the node between the stacked NMOS pair raised the Newton iterations by about 30%, and the charge kick of the larger switch excited the buffers.
+   Fix: no stack. The delay comes from a minimum NMOS discharging the gate capacitor.
+
+An NMOS of 1.0/0.25 um put the column at 51 fF and raised HD2 at tt and ff_hot.
+   Cause: the kick from its channel charge grows with W x L, and its quadratic part grows with the break-before-make gap.
+   Fix: 0.6/0.25 um, giving 45 to 46 fF and HD2 at out of -75.9 dBc at ss_cold and -93.7 dBc at tt (tone, schematic).
+
+A delay capacitor on the PMOS gate closed the break-before-make gap.
+   Cause: the capacitor slowed the turn-off edge as well.
+   Fix: a 3 um first-stage PMOS recharges it quickly.
+
+The spread of the column's mid-step crossing over the taps stays at 0.65 to 1.26 ns, against an aim of 0.1 ns.
+   Cause: each turn-off kicks the column by 10 to 30 mV, while the steps at the ends of the ladder are 2.4 mV, so on those steps the crossing times the kick and not the switch. Rising steps alone span 0.15 to 0.24 ns.
+   Fix: none in the circuit. The core bench also prints switch_spread_ns, the spread of the incoming switch's turn-on instant over the taps, which is the timing that moves the step, and HD2 at out is judged by the thd row.
+
+Core bench
+----------
+
+The step measure failed on the extracted core.
+   Cause: signoff names an inner net of an extracted cell by its flat name (v(xcore.xarray0_xgate5_gate)), not by the schematic's hierarchy.
+   Fix: model/steps.py reads either name.
+
+A core_steps run on the extracted core took 27 minutes on a loaded machine, too long to rerun under a planted layout fault at every corner.
+   Cause: the bench holds the buffers and the filter as the columns' load, and the default sparse solver spent most of the run factoring the matrix.
+   Fix: KLU, and power-down released at 20 ns so the run ends at 1.75 us. The layout fault is aimed at core_taps, an operating point of the core that reads the tap levels through the comb (tap_levels row).
+
+Drawn core
+----------
+
+The kit's main DRC deck reported 5,456 off-grid shapes while the maximal deck reported none.
+   Cause: resistor bodies centred on one line and centred via arrays fell on half-grid points.
+   Fix: every placement and every shape is snapped to the 5 nm grid.
+
+Segment 1 made of two equal halves at w = 10 um reached 0.307% sigma.
+   Cause: a half has the same two heads as a whole segment, so its body is shorter, and the kit also varies w and l by an absolute 0.01 um.
+   Fix: all 17 resistors are 11 um wide, which gives 0.277% for segment 1 with every kit term counted.
+
+A mirrored ladder with nested long wires on 2 um metal 3 was estimated at -53.5 dBc THD after the comb.
+   Cause: the wire inside a segment carries the ladder current, and in a nested order the smallest end segments get the longest wires.
+   Fix: segments take neighbouring mirrored pairs, with segments j and 16 - j alternating inner and outer, on 4 um straps. The estimate becomes about -94 dBc. It is a hand estimate, because the extraction holds no wire resistance.
+
+LVS refused the core's schematic.
+   Cause: the estimated tap and column wire capacitors are ideal elements, which cannot be drawn.
+   Fix: both were removed from ladder.spice and switch_array.spice, and the extraction gives the real wire loads.
+
+LVS found two taps joined.
+   Cause: the read-out wires of tap 1 and tap 15 were placed in the same gap between resistors.
+   Fix: taps 0 and 15 are read under the head of their segment, and the script stops if two taps are read at one place.
+
+The first switch cell gave 55 fF of column wire.
+   Cause: the column ran on metal 2 beside the switching gate tracks, in a cell 10 um wide.
+   Fix: the column moved to metal 4, the cell was rebuilt in two rows, and the pass PMOS was placed beside the pass NMOS, so the column is one straight line through both drains.
+
+DRC found metal 1 spacing, metal 2 and 3 minimum area, metal 2 notch and pSD spacing errors in the switch cell.
+   Cause: via pads wider than the 0.16 um stubs, pads that joined only two vias, pads taller than their track, and PMOS placed closer than the implant spacing.
+   Fix: metal 1 landing pads 0.21 um wide, taller pads in the middle of a via stack, tracks as tall as their pads, and one pSD over the PMOS row.
+
+Crossings
+---------
+
+The buffer loop bench gave no phase margin at ss, 1.08 V, -40 C with bcs passives.
+   Cause: at the lowest column level the loop gain fell through 0 dB near 112 MHz with about 65 degrees of margin, then rose back to +0.4 dB near 2.5 GHz with its phase near -360 degrees, which the bench counts as a second falling crossing. Above 1 GHz the inverting input reached fold_out through the input pair's gate capacitance, the tail node and in_p. The bump was at -0.78 dB at ss_cold.
+   Fix: a 0.15 pF cap_cmim from the tail to vdda, which holds the tail still above 1 GHz. The bump falls to -6.5 dB at ss with bcs passives and -7.6 dB at ss_cold, and the phase margin moves by less than 2 degrees (scratch sweep to 30 GHz, schematic). The case is kept as the row buffer_stability_crossing in signoff/crossings.toml.
+
+The first crossings run simulated two versions of the ladder.
+   Cause: circuits/ladder.spice changed 45 s after the run started, and signoff copies the netlists when each run starts.
+   Fix: benches/crossings.py hashes the sources at the start and end, and each run's copied netlists and deck. doc/crossings.rst lists every part simulated in more than one version, and make crossings then fails.
+
+Tone bench
+----------
+
+THD of the last period moved by 5 dB with the run length, although nothing in the circuit was still settling.
+   Cause: with a 0.25 ns step ceiling the time grid, and with it the resolution of each step's switching glitch, differed from period to period until 2.45 us. The one-period windows ending at 1.70, 1.95 and 2.20 us read -84.4, -81.0 and -79.2 dBc at tt, and every window from 2.45 us on read -83.46 dBc and repeated exactly. The columns differed by up to 11 mV for 0.5 ns after an edge between periods, while the output's mean and fundamental stayed within 2 uV, so no slow node was involved.
+   Fix: a 0.125 ns step ceiling, with reltol 1e-4. The grid then repeats from the first period (windows at 1.70, 1.95 and 2.20 us agree to 0.01 dB) and THD reads -83.41 dBc, 0.28 dB from a run with reltol and the ceiling both halved (-83.13 dBc). A halved reltol alone (5e-5 at 0.25 ns) left the grid drifting as before, and reltol 2e-4 at 0.125 ns read -83.47 dBc. These runs are of the circuit before the switch redesign, at tt, schematic.
+
+The whole-circuit benches slowed by a factor of 2 when the switch cell grew.
+   Cause: the default sparse solver's factor time grew from 11 s to 158 s for 1 us of tone, while device evaluation grew from 172 s to 206 s.
+   Fix: KLU, which factors the same matrix in 7.8 s and gives the same figures.

@@ -1,23 +1,57 @@
 import math
 
 SEGMENTS = 15
-WIDTH_UM = 10.0
+WIDTH_UM = 11.0
 SPAN_OHM = 6600.0
 END_FRACTION = 0.05
 GRID_UM = 0.005
 
-# rppd at w = 10 um and 27 C, fitted to ngspice op runs of the kit model for l = 1 to 32 um
-BODY_OHM_PER_UM = 25.967
-HEADS_OHM = 7.01
+# rppd at w = 11 um and 27 C, fitted to ngspice op runs of the kit model (res_typ) for l = 1 to 32 um
+BODY_OHM_PER_UM = 23.610
+HEADS_OHM = 6.375
+
+# local mismatch of rppd (smm_rsh in %um, smm_w and smm_l in um^1.5), from the kit's resistor library
+MISMATCH_RSH = 1.5
+MISMATCH_W = 0.01
+MISMATCH_L = 0.01
 
 
 def segment_ohm(j, span=SPAN_OHM):
     return span * (math.cos(math.pi * (j - 1) / SEGMENTS) - math.cos(math.pi * j / SEGMENTS)) / 2
 
 
+def end_ohm(span=SPAN_OHM):
+    return END_FRACTION * span
+
+
 def length_um(ohm):
     raw = (ohm - HEADS_OHM) / BODY_OHM_PER_UM
+    if raw <= 0:
+        raise ValueError(f"{ohm} ohm is below the two heads of one rppd")
     return round(raw / GRID_UM) * GRID_UM
+
+
+# every segment is two equal rppd in series, each with its own two heads
+def half_length_um(j):
+    return length_um(segment_ohm(j) / 2)
+
+
+def end_length_um():
+    return length_um(end_ohm())
+
+
+def half_sigma_percent(length):
+    # the heads carry no mismatch in the kit model, so only the body share of a half varies
+    area = length * WIDTH_UM
+    rsh = MISMATCH_RSH / math.sqrt(area)
+    width = 100 * MISMATCH_W / math.sqrt(length) / WIDTH_UM
+    along = 100 * MISMATCH_L / math.sqrt(WIDTH_UM) / length
+    body = length * BODY_OHM_PER_UM
+    return math.sqrt(rsh**2 + width**2 + along**2) * body / (body + HEADS_OHM)
+
+
+def segment_sigma_percent(j):
+    return half_sigma_percent(half_length_um(j)) / math.sqrt(2)
 
 
 def tap_fraction(j):
@@ -26,6 +60,7 @@ def tap_fraction(j):
 
 if __name__ == "__main__":
     for j in range(1, SEGMENTS + 1):
-        print(f"segment {j:2d}  {segment_ohm(j):8.2f} ohm  l = {length_um(segment_ohm(j)):.3f} um")
-    end = END_FRACTION * SPAN_OHM
-    print(f"end        {end:8.2f} ohm  l = {length_um(end):.3f} um")
+        half = half_length_um(j)
+        print(f"segment {j:2d}  {segment_ohm(j):8.2f} ohm  two halves of l = {half:.3f} um"
+              f"  sigma {segment_sigma_percent(j):.3f} %")
+    print(f"end        {end_ohm():8.2f} ohm  l = {end_length_um():.3f} um")

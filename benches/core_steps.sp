@@ -1,0 +1,57 @@
+beitone core steps: ladder and switch arrays driven by the sequencer, each column into its buffer
+
+.include circuits/bias.spice
+.include circuits/buffer.spice
+.include circuits/filter.spice
+.include benches/sequencer_drive.spice
+
+* analog supply
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 0.5
+
+* references through the reference buffer's 100 ohm, 5 pF at each pin
+vrefh refh_source 0 {vrefh}
+rrefh refh_source refh 100
+crefh refh 0 5p
+vrefl refl_source 0 {vrefl}
+rrefl refl_source refl 100
+crefl refl 0 5p
+
+* power-down released at 20 ns, so two whole periods of running end by 1.6 us
+vpd pd_source 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
+
+* core
+xcore refh refl bias_en
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
++ en32 en33 en34 en35 en36 en37 en38 en39 en40 en41 en42 en43 en44 en45 en46 en47
++ en48 en49 en50 en51 en52 en53 en54 en55 en56 en57 en58 en59 en60 en61 en62 en63
++ col0 col1 col2 col3 vdda 0 core
+
+* buffers and the summing filter as the columns' load
+xbias bias_en ibias0 ibias1 ibias2 ibias3 vdda 0 bias
+xbuffer0 col0 buf0 ibias0 bias_en vdda 0 buffer
+xbuffer1 col1 buf1 ibias1 bias_en vdda 0 buffer
+xbuffer2 col2 buf2 ibias2 bias_en vdda 0 buffer
+xbuffer3 col3 buf3 ibias3 bias_en vdda 0 buffer
+xfilter buf0 buf1 buf2 buf3 out 0 filter
+cadc out 0 2p
+
+.options method=gear reltol=1e-4 klu
+.save v(clk) v(col0) v(col1) v(col2) v(col3)
++ v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
++ v(xcore.xarray0.xgate0.gate) v(xcore.xarray0.xgate1.gate) v(xcore.xarray0.xgate2.gate) v(xcore.xarray0.xgate3.gate) v(xcore.xarray0.xgate4.gate) v(xcore.xarray0.xgate5.gate) v(xcore.xarray0.xgate6.gate) v(xcore.xarray0.xgate7.gate) v(xcore.xarray0.xgate8.gate) v(xcore.xarray0.xgate9.gate) v(xcore.xarray0.xgate10.gate) v(xcore.xarray0.xgate11.gate) v(xcore.xarray0.xgate12.gate) v(xcore.xarray0.xgate13.gate) v(xcore.xarray0.xgate14.gate) v(xcore.xarray0.xgate15.gate)
++ v(xcore.xarray1.xgate0.gate) v(xcore.xarray1.xgate1.gate) v(xcore.xarray1.xgate2.gate) v(xcore.xarray1.xgate3.gate) v(xcore.xarray1.xgate4.gate) v(xcore.xarray1.xgate5.gate) v(xcore.xarray1.xgate6.gate) v(xcore.xarray1.xgate7.gate) v(xcore.xarray1.xgate8.gate) v(xcore.xarray1.xgate9.gate) v(xcore.xarray1.xgate10.gate) v(xcore.xarray1.xgate11.gate) v(xcore.xarray1.xgate12.gate) v(xcore.xarray1.xgate13.gate) v(xcore.xarray1.xgate14.gate) v(xcore.xarray1.xgate15.gate)
++ v(xcore.xarray2.xgate0.gate) v(xcore.xarray2.xgate1.gate) v(xcore.xarray2.xgate2.gate) v(xcore.xarray2.xgate3.gate) v(xcore.xarray2.xgate4.gate) v(xcore.xarray2.xgate5.gate) v(xcore.xarray2.xgate6.gate) v(xcore.xarray2.xgate7.gate) v(xcore.xarray2.xgate8.gate) v(xcore.xarray2.xgate9.gate) v(xcore.xarray2.xgate10.gate) v(xcore.xarray2.xgate11.gate) v(xcore.xarray2.xgate12.gate) v(xcore.xarray2.xgate13.gate) v(xcore.xarray2.xgate14.gate) v(xcore.xarray2.xgate15.gate)
++ v(xcore.xarray3.xgate0.gate) v(xcore.xarray3.xgate1.gate) v(xcore.xarray3.xgate2.gate) v(xcore.xarray3.xgate3.gate) v(xcore.xarray3.xgate4.gate) v(xcore.xarray3.xgate5.gate) v(xcore.xarray3.xgate6.gate) v(xcore.xarray3.xgate7.gate) v(xcore.xarray3.xgate8.gate) v(xcore.xarray3.xgate9.gate) v(xcore.xarray3.xgate10.gate) v(xcore.xarray3.xgate11.gate) v(xcore.xarray3.xgate12.gate) v(xcore.xarray3.xgate13.gate) v(xcore.xarray3.xgate14.gate) v(xcore.xarray3.xgate15.gate)
+
+.control
+set num_threads=1
+set filetype=binary
+
+* the ring starts near 0.67 us, so 2 us holds two whole periods of steady running
+tran 0.1n 1.75u 0 0.25n
+write core_steps.raw all
+.endc
+
+.end

@@ -1,0 +1,204 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+if __package__:
+    from .rawfile import find_vector, read_raw
+    from .spectrum import thd_dbc
+else:
+    from rawfile import find_vector, read_raw
+    from spectrum import thd_dbc
+
+STEPS = 30
+TAPS = 16
+ARRAYS = 4
+
+# gate 0.3 V above its tap: the nmos at ff_hot passes about 1% of its on conductance there,
+# at tt and ss_cold far less, so a gap measured at this level is the least at every corner
+CONDUCTION_V = 0.3
+
+# a column in steady running repeats itself from one period to the next
+REPEAT_FRACTION = 0.01
+
+
+class StepsError(ValueError):
+    pass
+
+
+def _crossings(t, v, level, rising):
+    above = v >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def clock_edges(t, clock):
+    low, high = np.min(clock), np.max(clock)
+    if not high - low > 0:
+        raise StepsError("the clock never switches")
+    return _crossings(t, clock, (low + high) / 2, rising=True)
+
+
+def last_period(t, clock):
+    edges = clock_edges(t, clock)
+    if edges.size < 2 * STEPS + 1:
+        raise StepsError(f"{edges.size} clock edges, {2 * STEPS + 1} needed for two whole periods")
+    return edges[-2 * STEPS - 1:]
+
+
+def _at(t, v, times):
+    return np.interp(times, t, v)
+
+
+def comb_amplitudes(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != (STEPS,):
+        raise StepsError(f"{samples.size} samples, one a step of a period ({STEPS}) expected")
+    spectrum = np.fft.rfft(samples) / STEPS
+    amplitudes = 2 * np.abs(spectrum)
+    amplitudes[0] = abs(spectrum[0].real)
+    return amplitudes
+
+
+def _check_repeats(previous, last):
+    swing = np.max(last) - np.min(last)
+    if not swing > 0:
+        raise StepsError("the comb sum does not step")
+    drift = np.max(np.abs(last - previous))
+    if drift > REPEAT_FRACTION * swing:
+        raise StepsError(f"the comb sum moved by {1e3 * drift:.3f} mV between the last two periods, "
+                         "so the run is not in steady state")
+
+
+def comb_thd(t, columns, edges):
+    total = sum(columns) / len(columns)
+    samples = _at(t, total, edges)
+    previous, last = samples[1:STEPS + 1], samples[STEPS + 1:]
+    _check_repeats(previous, last)
+    return thd_dbc(comb_amplitudes(last))
+
+
+def _conducting(t, gates, taps, times):
+    return np.array([_at(t, gate - taps[j], times) >= CONDUCTION_V for j, gate in enumerate(gates)])
+
+
+def _first_crossing(t, v, start, stop, rising):
+    inside = (t > start) & (t < stop)
+    window = np.flatnonzero(inside)
+    if window.size == 0:
+        return None
+    first, last = max(window[0] - 1, 0), min(window[-1] + 1, t.size - 1)
+    found = _crossings(t[first:last + 1], v[first:last + 1], CONDUCTION_V, rising)
+    found = found[(found > start) & (found < stop)]
+    return found[0] if found.size else None
+
+
+def _switch_overs(t, gates, taps, edges):
+    # one array: gates[j] is the nmos gate of tap j; edges[i] to edges[i + 1] is one step
+    on = _conducting(t, gates, taps, edges)
+    for i, count in enumerate(on.sum(axis=0)):
+        if count != 1:
+            raise StepsError(f"{count} switches conduct at {edges[i]:.4g} s, exactly one expected")
+    tap = np.argmax(on, axis=0)
+
+    gaps = []
+    for i in range(len(edges) - STEPS - 1, len(edges) - 1):
+        outgoing, incoming = tap[i], tap[i + 1]
+        if outgoing == incoming:
+            raise StepsError(f"the column stays on tap {outgoing} at the edge at {edges[i]:.4g} s")
+        off = _first_crossing(t, gates[outgoing] - taps[outgoing], edges[i], edges[i + 1], rising=False)
+        enter = _first_crossing(t, gates[incoming] - taps[incoming], edges[i], edges[i + 1], rising=True)
+        if off is None or enter is None:
+            raise StepsError(f"no switch-over found after the edge at {edges[i]:.4g} s")
+        gaps.append((off, enter, edges[i]))
+    return np.array(gaps)
+
+
+def break_gaps(t, gates, taps, edges):
+    overs = _switch_overs(t, gates, taps, edges)
+    return overs[:, 1] - overs[:, 0]
+
+
+def turn_on_delays(t, gates, taps, edges):
+    overs = _switch_overs(t, gates, taps, edges)
+    return overs[:, 1] - overs[:, 2]
+
+
+def step_delays(t, column, edges):
+    levels = _at(t, column, edges)
+    delays = []
+    for i in range(len(edges) - STEPS - 1, len(edges) - 1):
+        if levels[i + 1] == levels[i]:
+            raise StepsError(f"the column does not step at the edge at {edges[i]:.4g} s")
+        inside = np.flatnonzero((t > edges[i]) & (t < edges[i + 1]))
+        if inside.size == 0:
+            raise StepsError(f"no time point in the step after {edges[i]:.4g} s")
+        first, last = max(inside[0] - 1, 0), min(inside[-1] + 1, t.size - 1)
+        middle = (levels[i] + levels[i + 1]) / 2
+        found = _crossings(t[first:last + 1], column[first:last + 1], middle, levels[i + 1] > levels[i])
+        found = found[(found > edges[i]) & (found < edges[i + 1])]
+        if found.size == 0:
+            raise StepsError(f"the column never crosses mid-step after the edge at {edges[i]:.4g} s")
+
+        # the last crossing, because the outgoing switch's charge can kick the column across a small step early
+        delays.append(found[-1] - edges[i])
+    return np.array(delays)
+
+
+def figures(vectors):
+    t = find_vector(vectors, "time")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise StepsError("time is not increasing")
+    edges = last_period(t, find_vector(vectors, "v(clk)"))
+    columns = [find_vector(vectors, f"v(col{a})") for a in range(ARRAYS)]
+    taps = [find_vector(vectors, f"v(xcore.tap{j})") for j in range(TAPS)]
+
+    gaps, spreads, switch_spreads = [], [], []
+    for a in range(ARRAYS):
+        # an extracted core names the gate net xarray0_xgate5_gate
+        gates = [find_vector(vectors, f"v(xcore.xarray{a}.xgate{j}.gate)", f"v(xcore.xarray{a}_xgate{j}_gate)")
+                 for j in range(TAPS)]
+        gaps.append(np.min(break_gaps(t, gates, taps, edges)))
+        turn_on = turn_on_delays(t, gates, taps, edges)
+        switch_spreads.append(np.max(turn_on) - np.min(turn_on))
+        delays = step_delays(t, columns[a], edges)
+        spreads.append(np.max(delays) - np.min(delays))
+
+    return {
+        "comb_thd_dbc": comb_thd(t, columns, edges),
+        "break_ns": 1e9 * min(gaps),
+        "step_spread_ns": 1e9 * max(spreads),
+        "switch_spread_ns": 1e9 * max(switch_spreads),
+    }
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        raise StepsError("usage: steps.py [RAWFILE]")
+    if arguments:
+        path = arguments[0]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "core_steps.raw")
+    else:
+        raise StepsError("SIGNOFF_DIR is not set and no raw file was given")
+
+    results = figures(read_raw(path))
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise StepsError(f"{name} is not finite ({value})")
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError) as error:
+        print(f"steps: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,420 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.rawfile import RawFileError
+from model.steps import (
+    CONDUCTION_V,
+    StepsError,
+    break_gaps,
+    clock_edges,
+    comb_thd,
+    figures,
+    last_period,
+    step_delays,
+    turn_on_delays,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PERIOD = 1 / 60e6
+RAMP = 100e-12
+LATTICE = 5e-12
+SHIFTS = (0, 3, 5, 8)
+VDD = 1.2
+EDGES = 64
+
+# the last period runs from edge 33 to edge 63: 61 edges are kept, edges 3 to 63
+LAST = range(33, 63)
+EARLIER = 20
+
+
+def on_lattice(time):
+    return round(time / LATTICE) * LATTICE
+
+
+def tap_of(state):
+    state %= 30
+    return min(state, 30 - state)
+
+
+def tap_levels(hd2_dbc=None):
+    j = np.arange(16)
+    levels = 0.275 - 0.109 * np.cos(np.pi * j / 15)
+    if hd2_dbc is not None:
+        levels += 0.109 * 10 ** (hd2_dbc / 20) * np.cos(2 * np.pi * j / 15)
+    return levels
+
+
+def clock_starts():
+    return [on_lattice(PERIOD / 2 + n * PERIOD) for n in range(EDGES)]
+
+
+def edge_times():
+    # the clock crosses half its swing halfway up its 0.2 ns ramp
+    return [start + 100e-12 for start in clock_starts()]
+
+
+class Record:
+    """A run of the core with piecewise-linear waveforms whose corners all lie on the time grid,
+    so every crossing that the measure interpolates has an exact answer."""
+
+    def __init__(self, hd2_dbc=None):
+        self.levels = tap_levels(hd2_dbc)
+        self.off = {}
+        self.on = {}
+        self.delay = {}
+        self.scale = {}
+
+    def timing(self, array, edge):
+        return (self.off.get((array, edge), 0.4e-9), self.on.get((array, edge), 0.9e-9),
+                self.delay.get((array, edge), 1.2e-9))
+
+    def level(self, array, state, edge):
+        return self.scale.get(edge, 1.0) * self.levels[tap_of(state + SHIFTS[array])]
+
+    def expected_turn_on(self, array, edge):
+        _, on, _ = self.timing(array, edge)
+        start = edge_times()[edge]
+        incoming = self.levels[tap_of(edge + 1 + SHIFTS[array])]
+        return on_lattice(start + on) + RAMP * (incoming + CONDUCTION_V) / VDD - start
+
+    def expected_gap(self, array, edge):
+        off, on, _ = self.timing(array, edge)
+        start = edge_times()[edge]
+        outgoing = self.levels[tap_of(edge + SHIFTS[array])]
+        incoming = self.levels[tap_of(edge + 1 + SHIFTS[array])]
+        leaves = on_lattice(start + off) + RAMP * (1 - (outgoing + CONDUCTION_V) / VDD)
+        enters = on_lattice(start + on) + RAMP * (incoming + CONDUCTION_V) / VDD
+        return enters - leaves
+
+    def vectors(self):
+        edges = edge_times()
+        end = clock_starts()[-1] + PERIOD / 2
+        knots = {}
+
+        clock = [(0.0, 0.0)]
+        for start in clock_starts():
+            clock += [(start, 0.0), (start + 200e-12, VDD),
+                      (on_lattice(start + PERIOD / 2), VDD), (on_lattice(start + PERIOD / 2) + 200e-12, 0.0)]
+        knots["v(clk)"] = clock
+
+        for j in range(16):
+            knots[f"v(xcore.tap{j})"] = [(0.0, self.levels[j])]
+
+        for a in range(4):
+            gates = {j: [(0.0, VDD if tap_of(SHIFTS[a]) == j else 0.0)] for j in range(16)}
+            column = [(0.0, self.level(a, 0, 0))]
+            for n, edge in enumerate(edges):
+                off, on, delay = self.timing(a, n)
+                outgoing, incoming = tap_of(n + SHIFTS[a]), tap_of(n + 1 + SHIFTS[a])
+                leave, enter = on_lattice(edge + off), on_lattice(edge + on)
+                gates[outgoing] += [(leave, VDD), (leave + RAMP, 0.0)]
+                gates[incoming] += [(enter, 0.0), (enter + RAMP, VDD)]
+                middle = on_lattice(edge + delay)
+                column += [(middle - RAMP / 2, self.level(a, n, n)), (middle + RAMP / 2, self.level(a, n + 1, n + 1))]
+            for j in range(16):
+                knots[f"v(xcore.xarray{a}.xgate{j}.gate)"] = sorted(gates[j])
+            knots[f"v(col{a})"] = column
+
+        grid = sorted({0.0, end, *np.arange(0.0, end, 1e-9), *(t for points in knots.values() for t, _ in points)})
+        time = np.array(grid)
+        vectors = {"time": time}
+        for name, points in knots.items():
+            points = np.array(points + [(end, points[-1][1])])
+            vectors[name] = np.interp(time, points[:, 0], points[:, 1])
+        return vectors
+
+
+def array_signals(vectors, array):
+    t = vectors["time"]
+    gates = [vectors[f"v(xcore.xarray{array}.xgate{j}.gate)"] for j in range(16)]
+    taps = [vectors[f"v(xcore.tap{j})"] for j in range(16)]
+    return t, gates, taps
+
+
+def comb_ratio():
+    def gain(order):
+        return abs(sum(np.exp(2j * np.pi * order * shift / 30) for shift in SHIFTS))
+    return gain(2) / gain(1)
+
+
+# clock
+
+def test_edges_are_rising_half_swing_crossings():
+    vectors = Record().vectors()
+    edges = clock_edges(vectors["time"], vectors["v(clk)"])
+
+    np.testing.assert_allclose(edges, edge_times(), rtol=0, atol=1e-15)
+    assert last_period(vectors["time"], vectors["v(clk)"])[0] == pytest.approx(edge_times()[3], abs=1e-15)
+
+
+def test_too_few_edges_raise():
+    vectors = Record().vectors()
+    keep = vectors["time"] < edge_times()[59]
+    with pytest.raises(StepsError):
+        last_period(vectors["time"][keep], vectors["v(clk)"][keep])
+
+
+def test_flat_clock_raises():
+    vectors = Record().vectors()
+    with pytest.raises(StepsError):
+        clock_edges(vectors["time"], np.full_like(vectors["time"], 0.6))
+
+
+# comb thd
+
+def test_comb_thd_of_known_second_harmonic():
+    vectors = Record(hd2_dbc=-50.0).vectors()
+    t = vectors["time"]
+    edges = last_period(t, vectors["v(clk)"])
+    columns = [vectors[f"v(col{a})"] for a in range(4)]
+
+    assert 20 * math.log10(comb_ratio()) == pytest.approx(-6.18, abs=0.01)
+    assert comb_thd(t, columns, edges) == pytest.approx(-56.18, abs=0.01)
+
+
+def test_comb_thd_of_pure_cosine_is_far_down():
+    vectors = Record().vectors()
+    t = vectors["time"]
+    edges = last_period(t, vectors["v(clk)"])
+    assert comb_thd(t, [vectors[f"v(col{a})"] for a in range(4)], edges) < -200
+
+
+def test_comb_thd_needs_steady_running():
+    record = Record(hd2_dbc=-50.0)
+    for edge in range(EDGES):
+        if edge < 33:
+            record.scale[edge] = 0.98
+    vectors = record.vectors()
+    t = vectors["time"]
+    with pytest.raises(StepsError):
+        comb_thd(t, [vectors[f"v(col{a})"] for a in range(4)], last_period(t, vectors["v(clk)"]))
+
+
+# break before make
+
+def test_gaps_of_one_array():
+    record = Record()
+    vectors = record.vectors()
+    t, gates, taps = array_signals(vectors, 2)
+    gaps = break_gaps(t, gates, taps, last_period(t, vectors["v(clk)"]))
+
+    expected = [record.expected_gap(2, n) for n in LAST]
+    np.testing.assert_allclose(gaps, expected, rtol=0, atol=1e-15)
+
+    # 0.5 ns between the ramps, less the parts of the ramps above the threshold
+    assert min(expected) == pytest.approx(0.5e-9 - RAMP * (1 - 2 * (0.166 + CONDUCTION_V) / VDD), abs=3e-12)
+
+
+@pytest.mark.parametrize("array, edge", [(0, 34), (3, 61)])
+def test_break_takes_least_gap(array, edge):
+    record = Record()
+    record.on[(array, edge)] = 0.6e-9
+    record.on[(3 - array, EARLIER)] = 0.45e-9
+    result = figures(record.vectors())
+
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(array, edge), abs=1e-6)
+    # 0.2 ns between the ramps, plus 0.1 ns times the summed thresholds over the swing
+    assert 0.17 < result["break_ns"] < 0.22
+
+
+def test_overlap_reads_negative():
+    record = Record()
+    record.on[(1, 40)] = 0.2e-9
+    result = figures(record.vectors())
+
+    assert result["break_ns"] < 0
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(1, 40), abs=1e-6)
+
+
+def test_two_conducting_switches_raise():
+    record = Record()
+    record.off[(1, 45)] = 17.0e-9
+    with pytest.raises(StepsError):
+        figures(record.vectors())
+
+
+# step timing
+
+def test_delays_from_clock_edge():
+    record = Record()
+    for n in range(EDGES):
+        record.delay[(0, n)] = (1.0e-9 + 0.02e-9 * tap_of(n + 1))
+    vectors = record.vectors()
+    t = vectors["time"]
+    delays = step_delays(t, vectors["v(col0)"], last_period(t, vectors["v(clk)"]))
+
+    expected = [on_lattice(edge_times()[n] + 1.0e-9 + 0.02e-9 * tap_of(n + 1)) - edge_times()[n] for n in LAST]
+    np.testing.assert_allclose(delays, expected, rtol=0, atol=1e-15)
+    assert max(delays) - min(delays) == pytest.approx(0.3e-9, abs=6e-12)
+
+
+def test_last_crossing_counts():
+    record = Record()
+    vectors = record.vectors()
+    t = vectors["time"]
+    column = vectors["v(col1)"].copy()
+    edges = last_period(t, vectors["v(clk)"])
+
+    # a kick across mid-step ahead of the real step leaves the delay unchanged
+    n = 33
+    before, after = np.interp([edges[30], edges[31]], t, column)
+    kick = (t > edges[30] + 0.45e-9) & (t < edges[30] + 0.55e-9)
+    assert kick.any() and after > before
+    column[kick] = after + 0.5 * (after - before)
+    delays = step_delays(t, column, edges)
+
+    assert delays[0] == pytest.approx(on_lattice(edge_times()[n] + 1.2e-9) - edge_times()[n], abs=1e-15)
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_spread_takes_worst_column(worst):
+    record = Record()
+    for n in range(EDGES):
+        for a in range(4):
+            slope = 0.03e-9 if a == worst else 0.01e-9
+            record.delay[(a, n)] = 1.0e-9 + slope * tap_of(n + 1 + SHIFTS[a])
+    result = figures(record.vectors())
+
+    assert result["step_spread_ns"] == pytest.approx(0.45, abs=0.006)
+
+
+def test_turn_on_delays_from_clock_edge():
+    record = Record()
+    record.on[(1, 40)] = 1.3e-9
+    record.on[(1, 52)] = 0.7e-9
+    vectors = record.vectors()
+    t, gates, taps = array_signals(vectors, 1)
+    delays = turn_on_delays(t, gates, taps, last_period(t, vectors["v(clk)"]))
+
+    expected = [record.expected_turn_on(1, n) for n in LAST]
+    np.testing.assert_allclose(delays, expected, rtol=0, atol=1e-15)
+
+    # the turn-on instant rides up the ramp with the incoming tap, 0.1 ns over the whole swing
+    assert max(delays) - min(delays) == pytest.approx(0.6e-9 + RAMP * (expected_tap_difference(1, 40, 52)) / VDD, abs=1e-15)
+
+
+def expected_tap_difference(array, late, early):
+    levels = tap_levels()
+    return levels[tap_of(late + 1 + SHIFTS[array])] - levels[tap_of(early + 1 + SHIFTS[array])]
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_switch_spread_takes_worst_column(worst):
+    record = Record()
+    record.on[(worst, 45)] = 1.4e-9
+    record.on[(3 - worst, 46)] = 1.1e-9
+    result = figures(record.vectors())
+
+    delays = [record.expected_turn_on(worst, n) for n in LAST]
+    assert result["switch_spread_ns"] == pytest.approx(1e9 * (max(delays) - min(delays)), abs=1e-6)
+    assert 0.5 < result["switch_spread_ns"] < 0.6
+
+
+def test_extracted_gate_names_are_read():
+    record = Record()
+    record.on[(2, 50)] = 0.7e-9
+    vectors = record.vectors()
+    schematic = figures(vectors)
+    extracted = {name.replace(".xgate", "_xgate").replace(".gate)", "_gate)"): value
+                 for name, value in vectors.items()}
+    assert "v(xcore.xarray2_xgate7_gate)" in extracted
+    assert figures(extracted) == schematic
+
+
+def test_a_column_that_does_not_step_raises():
+    vectors = Record().vectors()
+    t = vectors["time"]
+    with pytest.raises(StepsError):
+        step_delays(t, np.full_like(t, 0.2), last_period(t, vectors["v(clk)"]))
+
+
+def test_missing_gate_raises():
+    vectors = Record().vectors()
+    del vectors["v(xcore.xarray2.xgate7.gate)"]
+    with pytest.raises(RawFileError):
+        figures(vectors)
+
+
+# command line
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    points = len(vectors["time"])
+    lines = ["Title: core steps case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
+    lines += ["Binary:"]
+    data = np.stack([vectors[name] for name in names], axis=1).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
+    return path
+
+
+def run(arguments=(), **environment):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    env.update(environment)
+    return subprocess.run([sys.executable, "model/steps.py", *map(str, arguments)],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def test_cli_in_signoff_dir(tmp_path):
+    record = Record(hd2_dbc=-50.0)
+    record.on[(2, 50)] = 0.7e-9
+    write_raw(tmp_path / "core_steps.raw", record.vectors())
+    result = run(SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    figures_printed = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals
+        figures_printed[name] = float(value)
+
+    assert list(figures_printed) == ["comb_thd_dbc", "break_ns", "step_spread_ns", "switch_spread_ns"]
+    assert figures_printed["comb_thd_dbc"] == pytest.approx(-56.18, abs=0.01)
+    assert figures_printed["break_ns"] == pytest.approx(1e9 * record.expected_gap(2, 50), abs=1e-4)
+    assert figures_printed["step_spread_ns"] == pytest.approx(0.0, abs=1e-4)
+    delays = [record.expected_turn_on(2, n) for n in LAST]
+    assert figures_printed["switch_spread_ns"] == pytest.approx(1e9 * (max(delays) - min(delays)), abs=1e-4)
+
+
+def test_cli_without_signoff_dir_fails():
+    result = run()
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def truncated(folder):
+    path = write_raw(folder / "whole.raw", Record().vectors())
+    broken = folder / "truncated.raw"
+    broken.write_bytes(path.read_bytes()[:-800])
+    return broken
+
+
+def garbled(folder):
+    path = write_raw(folder / "whole.raw", Record().vectors())
+    broken = folder / "garbled.raw"
+    broken.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:", 1))
+    return broken
+
+
+def no_clock(folder):
+    vectors = Record().vectors()
+    del vectors["v(clk)"]
+    return write_raw(folder / "no_clock.raw", vectors)
+
+
+@pytest.mark.parametrize("breakage", [truncated, garbled, no_clock, lambda folder: folder / "absent.raw"],
+                         ids=["truncated", "garbled", "no clock", "no file"])
+def test_cli_broken_input_fails(breakage, tmp_path):
+    result = run([breakage(tmp_path)])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("steps: ")
