@@ -21,10 +21,12 @@ buffer-loop:
 bias-startup:
 	signoff sim signoff/beitone.toml bias_startup --corner $(CORNER)
 
-# block benches at the crossings of the corner ranges, outside ci
+# block benches at the crossings of the corner ranges, outside ci, one core a worker
+CROSSINGS_WORKERS ?= 2
+
 .PHONY: crossings
 crossings: build
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py --workers $(CROSSINGS_WORKERS)
 
 # drawn core from the kit's pcells; the pcell loader writes under TMPDIR, so the rule gives it its own
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

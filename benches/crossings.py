@@ -24,7 +24,7 @@ LOCKED_LIMITS = "signoff/beitone.limits.toml"
 DOCUMENT = "doc/crossings.rst"
 SOURCES = ["circuits", "benches", "logic", "model"]
 
-# longest first, so that two workers finish together
+# longest first, so that the workers finish together
 BENCHES = ["tone", "powerdown", "buffer_loop", "bias_startup"]
 WORKERS = 2
 
@@ -205,14 +205,14 @@ def record(name, **extra):
         json.dump({"time": now, "sources": source_hashes(), **extra}, handle, indent=1)
 
 
-def run_all():
+def run_all(workers):
     # every run starts from no logs, so that nothing of an earlier circuit is reported
     shutil.rmtree(path(f"{WORK}/logs"), ignore_errors=True)
     os.makedirs(path(f"{WORK}/logs"))
     record("start", **git_state())
 
     jobs = [(bench, crossing.name) for bench in BENCHES for crossing in CROSSINGS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, bench, corner) for bench, corner in jobs]
         for future in concurrent.futures.as_completed(futures):
             bench, corner, code = future.result()
@@ -520,11 +520,15 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--report", action="store_true",
                         help="rewrite the document from the runs already made")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"simulations at once, one core each (default {WORKERS})")
     options = parser.parse_args(arguments)
+    if options.workers < 1:
+        raise CrossingsError(f"--workers must be at least 1, not {options.workers}")
 
     if not options.report:
         write_configuration()
-        run_all()
+        run_all(options.workers)
     if not os.path.exists(path(LIMITS)):
         raise CrossingsError(f"{LIMITS} is missing; run without --report first")
 

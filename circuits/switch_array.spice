@@ -21,7 +21,7 @@ xgate15 tap15 col en15 vdda vssa switch_gate
 .ends switch_array
 
 * the gate turns off before the next one turns on, so a column never joins two taps
-* the least gap is 0.29 ns at tt, 0.43 ns at ss_cold and 0.31 ns at ff_hot (core_steps, schematic),
+* the least gap is 0.54 ns at tt, 0.83 ns at ss_cold and 0.49 ns at ff_hot (core_steps, extracted),
 * more than the 0.26 ns and 0.10 ns that the routed enables may differ at the slow and fast corners
 .subckt switch_gate tap col en vdda vssa
 
@@ -32,7 +32,7 @@ xpsw tap gate_b col vdda sg13_lv_pmos w=0.15u l=0.13u as=0.1005p ad=0.1005p ps=1
 * first inverter and delay, drives the pmos gate
 xinv1p gate_b en vdda vdda sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, so the turn-off stays fast with the delay capacitor on gate_b
 xinv1n gate_b en vssa vssa sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ slow discharge sets the turn-on delay, a longer nmos leaks more at ff_hot
-xdelay vdda gate_b vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate capacitor, unbiased while the switch is off, so it adds no leakage in power-down
+xdelay vdda gate_b vdda vdda sg13_lv_pmos w=2u l=2.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate capacitor, unbiased while the switch is off, so it adds no leakage in power-down; 2.5 um gave 0.2 dB lower HD2 at ss_cold than 2 um, 1.6 um 0.6 dB higher
 
 * second inverter, drives the nmos gate with a sharp edge
 xinv2p gate gate_b vdda vdda sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ l = 0.3 keeps its leakage near 1 nA at ff_hot

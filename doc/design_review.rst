@@ -73,7 +73,7 @@ Second reading
    * - If the end switch stays on in power-down, 38 uA enters at refh and leaves at refl. A figure that adds the reference currents with their signs reads zero and passes, while the chip's reference buffer still supplies the current.
      - high
      - The supply figure adds vdda and only the current that each reference pin sources, in tone and powerdown alike. The case held: with the end switch bypassed, the signed sum reads 0.71 uA and passes, while the sourced sum reads 37.1 uA at ff_hot.
-     - benches/powerdown.sp, idd_ua (row idd_powerdown), planted fault tests/faults/ladder_switch_bypassed.patch
+     - benches/powerdown.sp, idd_ua (row idd_powerdown), planted layout fault tests/faults/layout_end_switch_bypassed.patch
    * - A spread in routed arrival of the 64 tap enables moves each step edge with the tap voltage. A 1.4 ns spread gives a 2nd harmonic near -55 dBc at out, and 0.12 ns uses the whole -76 dBc switching allotment, while setup and hold still pass and d_cosim switches every enable at the same instant.
      - high
      - The routed arrival spread of the 64 enables, rising and falling, must stay within 0.1 ns, checked after routing, and the tone bench is to apply the routed delays. Output flip-flops are the fallback if the spread is larger.
@@ -82,3 +82,37 @@ Second reading
      - medium
      - wakeup_us is the end of the first one-period window after which every later window stays within 1% of the settled amplitude.
      - model/spectrum.py, tests/test_spectrum.py (a step at release followed by a late sine)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed on its schematic runs before the core was drawn. Each case was shown by a run, and the figures after the fix are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - HD2 at the slow corner came from the switch timing, not the buffer. At ss_cold col0 alone carried HD2 of -58.2 dBc and out -67.6 dBc, because the slow rise of each NMOS gate made the mid-step crossing move from 0.87 ns after the clock edge at the lowest tap to 1.42 ns at the highest.
+     - high
+     - The turn-on delay now sits ahead of a sharp last inverter (a minimum NMOS discharging a PMOS gate capacitor), and the pass NMOS is 0.6/0.25 um, whose resistance varies less over the taps. The incoming switch's turn-on instant spreads over 0.11 ns of the taps at tt (extracted). HD2 at out is -68.8 dBc at ss_cold, -74.1 dBc at tt and -76.4 dBc at ff_hot (tone, extracted core), against the -70 dBc aimed for at ss_cold. The column's mid-step crossing still spreads over 0.51 ns, set by turn-off kicks on the smallest steps, and stands in signoff/pending.
+     - benches/core_steps.sp (switch_spread_ns, step_spread_ns), rows thd and thd_stretch
+   * - The break-before-make margin of the switch gate was about 0.1 ns at ff_hot, so an enable arriving 0.1 ns early joined two taps through a column.
+     - medium
+     - The gap is set by the delay ahead of the last inverter and is stated beside the cell. It is printed as break_ns, the least gap over all steps and columns, with a row of at least 0.05 ns at every corner. The routed enables of the sequencer will be held to it.
+     - benches/core_steps.sp, row break_before_make in signoff/core.toml
+   * - The tone figure was taken before the output was periodic. One-period windows at tt read -84.4, -81.0 and -79.2 dBc up to 2.2 us and -83.5 dBc from 2.45 us on.
+     - medium
+     - The time grid, not a slow node, drifted from period to period at a 0.25 ns step ceiling. At 0.125 ns the grid repeats from the first period and THD lies 0.28 dB from a run with reltol and the ceiling both halved. The runs are listed in doc/failures.rst.
+     - benches/tone.sp
+   * - The buffer loop bench loaded the buffer with copies of the filter parts instead of the filter that follows it, at one column level.
+     - low
+     - The bench loads the buffer with circuits/filter.spice and the 2 pF ADC input, at the lowest and the highest column level (0.16 and 0.39 V), and prints the worse margin.
+     - benches/buffer_loop.sp, rows buffer_stability and buffer_stability_crossing
+   * - At ss with low-resistance passives, a crossing of the locked corners, the buffer loop rose back to +0.4 dB near 2.5 GHz, so the bench found two falling crossings and gave no margin.
+     - medium
+     - A 0.15 pF capacitor from the buffer's tail to vdda holds the tail still above 1 GHz. The case is kept as a row of its own at that crossing.
+     - signoff/crossings.toml, doc/crossings.rst

@@ -132,6 +132,30 @@ DRC found metal 1 spacing, metal 2 and 3 minimum area, metal 2 notch and pSD spa
    Cause: via pads wider than the 0.16 um stubs, pads that joined only two vias, pads taller than their track, and PMOS placed closer than the implant spacing.
    Fix: metal 1 landing pads 0.21 um wide, taller pads in the middle of a via stack, tracks as tall as their pads, and one pSD over the PMOS row.
 
+Extracted core
+--------------
+
+HD2 at out reads -68.8 dBc at ss_cold with the extracted core, against an aim of -70 dBc (-75.9 dBc on the schematic).
+   Cause: the extraction adds capacitance from the gate lines to the taps and the column, and on the tap bus. In scratch runs of the extracted netlist at ss_cold, deleting the capacitors on gate_b gave -71.8 dBc and deleting those on the taps gave -71.6 dBc, so the kick of each switch and the settling of each tap both depend on the tap.
+   Attempt 1: the switch redesign above, whose step timing no longer follows the tap on the schematic (HD2 -75.9 dBc at ss_cold, schematic), gave -68.8 dBc extracted (THD -68.6 dBc).
+   Attempt 2: the delay capacitor shortened to 2 x 1.6 um, for a shorter break-before-make gap: THD -68.0 dBc (HD2 -68.2) at ss_cold and -72.5 dBc at tt, worse at both (tone, extracted).
+   Attempt 3: the delay capacitor lengthened to 2 x 2.5 um: THD -68.8 dBc (HD2 -69.0) at ss_cold and -74.3 dBc (HD2 -75.0) at tt, with break_ns 0.49 ns at ff_hot (tone and core_steps, extracted). It is kept.
+   The aim stays about 1 dB short and stands in signoff/pending as hd2_ss_cold. THD keeps 13.8 dB of margin to its -55 dBc row there.
+
+Start-up bench
+--------------
+
+After the buffer's tail capacitor was added, the start-up bench had not ended after 7 minutes at ss_cold, and its run under the planted start-up fault failed the whole sign-off in ci.
+   Cause: the buffers' tails float while they are powered down. With the tail capacitor, every point of the trip-point sweep failed Newton and fell back to the transient operating point.
+   Fix: rshunt = 1e12 in the bench, 1 pA per volt from every node to ground. The run takes about a minute, and settle_ns moved from 57.29 to 57.19 ns at tt (bias_startup, schematic).
+
+Ci time
+-------
+
+One ci run took 86 minutes, against 30.
+   Cause: the start-up bench above, at ss_cold, with and without its fault, and 19 tone runs (three corners and 16 mismatch samples) of the whole circuit with the extracted core, 2.2 us each.
+   Fix: the start-up bench converges again, and the tone run ends at 1.7 us. With the extracted core, the one-period windows ending at 1.45, 1.70, 1.95 and 2.20 us agree to 0.01 dB in THD at tt and ss_cold (tone, extracted), because the ring starts stepping near 0.67 us and the time grid repeats from the first period.
+
 Crossings
 ---------
 

@@ -57,7 +57,7 @@ SWITCH_CELL = [
     ("inv1n", "nmos", "0.15u", "0.13u", "vssa", "en", "gate_b", "bottom"),
     ("inv2n", "nmos", "0.3u", "0.13u", "vssa", "gate_b", "gate", "bottom"),
     ("inv1p", "pmos", "3u", "0.13u", "vdda", "en", "gate_b", "top"),
-    ("delay", "pmos", "2u", "2u", "vdda", "gate_b", "vdda", "top"),
+    ("delay", "pmos", "2u", "2.5u", "vdda", "gate_b", "vdda", "top"),
     ("inv2p", "pmos", "0.3u", "0.3u", "vdda", "gate_b", "gate", "top"),
 ]
 TRACK = 0.29

@@ -124,6 +124,7 @@ def figures(t, v, t_release):
     amplitudes = harmonic_amplitudes(t, v)
     return {
         "thd_dbc": thd_dbc(amplitudes),
+        "hd2_dbc": hd_dbc(amplitudes, 2),
         "hd3_dbc": hd_dbc(amplitudes, 3),
         "hd5_dbc": hd_dbc(amplitudes, 5),
         "spur_dbc": spur_dbc(amplitudes),

@@ -274,13 +274,14 @@ def test_cli_in_signoff_dir(tmp_path):
     assert result.returncode == 0, result.stderr
 
     figures = parsed(result.stdout)
-    assert list(figures) == ["thd_dbc", "hd3_dbc", "hd5_dbc", "spur_dbc",
+    assert list(figures) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "hd5_dbc", "spur_dbc",
                              "fundamental_mv", "wakeup_us"]
 
     # the 1 kohm and 2 pF of the case pass 0.99968 at 2 MHz and 0.99717 at 6 MHz
     assert figures["fundamental_mv"] == pytest.approx(84 * 0.99968, rel=1e-3)
     assert figures["hd3_dbc"] == pytest.approx(-60.02, abs=0.1)
     assert figures["thd_dbc"] == pytest.approx(-60.02, abs=0.1)
+    assert figures["hd2_dbc"] < -100
     assert figures["hd5_dbc"] < -100
     assert figures["spur_dbc"] < -100
     assert figures["wakeup_us"] == pytest.approx(0.8, abs=0.005)
