@@ -34,6 +34,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout: build/layout/core.gds
 
+# doc/core_layout.png is committed; this renders it again from the built GDS
+.PHONY: layout-plot
+layout-plot: build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/render.py
+
 build/layout/core.gds: layout/core.py model/ladder.py
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py
