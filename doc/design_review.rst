@@ -40,7 +40,7 @@ First reading
      - rows hd3_mismatch and hd5_mismatch (16 samples of benches/tone.sp). The 1000-draw model run is not built yet.
    * - CI time was undercounted once planted faults and a slower extracted corner are added.
      - medium
-     - The tone run is 2.2 us with the spectrum over 1.7 to 2.2 us, at most 4 CPU minutes at tt. Circuit faults aim at short benches.
+     - The tone run is 2.2 us with the spectrum over 1.7 to 2.2 us, at most 4 CPU minutes at tt. Circuit faults aim at short benches. With the extracted core the run ends at 1.7 us, with the spectrum over 1.2 to 1.7 us, because every later window reads the same THD to 0.01 dB (doc/failures.rst, Ci time).
      - CPU time of benches/tone.sp in the README's results table
    * - With the clock running in power-down about 38 flip-flops stay clocked and draw about 6 uA from vddd.
      - medium
