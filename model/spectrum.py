@@ -1,12 +1,13 @@
 import math
 import os
-import sys
 
 import numpy as np
 
 if __package__:
+    from .command import print_figures, raw_path, run
     from .rawfile import find_vector, read_raw
 else:
+    from command import print_figures, raw_path, run
     from rawfile import find_vector, read_raw
 
 PERIOD = 500e-9
@@ -147,31 +148,11 @@ def _release():
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        raise SpectrumError("usage: spectrum.py [RAWFILE]")
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "tone.raw")
-    else:
-        raise SpectrumError("SIGNOFF_DIR is not set and no raw file was given")
-
-    vectors = read_raw(path)
+    vectors = read_raw(raw_path(arguments, "tone.raw", SpectrumError))
     t = find_vector(vectors, "time")
     v = find_vector(vectors, "v(out)", "out")
-    results = figures(t, v, _release())
-
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise SpectrumError(f"{name} is not finite ({value})")
-
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(figures(t, v, _release()), SpectrumError)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (OSError, ValueError) as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "spectrum")

@@ -1,13 +1,11 @@
-import math
-import os
-import sys
-
 import numpy as np
 
 if __package__:
+    from .command import print_figures, raw_path, run
     from .rawfile import find_vector, read_raw
     from .spectrum import thd_dbc
 else:
+    from command import print_figures, raw_path, run
     from rawfile import find_vector, read_raw
     from spectrum import thd_dbc
 
@@ -178,27 +176,9 @@ def figures(vectors):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        raise StepsError("usage: steps.py [RAWFILE]")
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "core_steps.raw")
-    else:
-        raise StepsError("SIGNOFF_DIR is not set and no raw file was given")
-
-    results = figures(read_raw(path))
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise StepsError(f"{name} is not finite ({value})")
-
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    path = raw_path(arguments, "core_steps.raw", StepsError)
+    print_figures(figures(read_raw(path)), StepsError)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (OSError, ValueError) as error:
-        print(f"steps: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "steps")
