@@ -136,7 +136,7 @@ Extracted core
 --------------
 
 HD2 at out reads -68.8 dBc at ss_cold with the extracted core, against an aim of -70 dBc (-75.9 dBc on the schematic).
-   Cause: the extraction adds capacitance from the gate lines to the taps and the column, and on the tap bus. In scratch runs of the extracted netlist at ss_cold, deleting the capacitors on gate_b gave -71.8 dBc and deleting those on the taps gave -71.6 dBc, so the kick of each switch and the settling of each tap both depend on the tap.
+   Cause: the extraction adds capacitance from the gate lines to the taps and the column, and on the tap bus. In scratch runs of the extracted netlist at ss_cold with the 2 x 2 um delay capacitor, deleting the capacitors on gate_b gave -71.8 dBc and deleting those on the taps gave -71.6 dBc, so the kick of each switch and the settling of each tap both depend on the tap.
    Attempt 1: the switch redesign above, whose step timing no longer follows the tap on the schematic (HD2 -75.9 dBc at ss_cold, schematic), gave -68.8 dBc extracted (THD -68.6 dBc).
    Attempt 2: the delay capacitor shortened to 2 x 1.6 um, for a shorter break-before-make gap: THD -68.0 dBc (HD2 -68.2) at ss_cold and -72.5 dBc at tt, worse at both (tone, extracted).
    Attempt 3: the delay capacitor lengthened to 2 x 2.5 um: THD -68.8 dBc (HD2 -69.0) at ss_cold and -74.3 dBc (HD2 -75.0) at tt, with break_ns 0.49 ns at ff_hot (tone and core_steps, extracted). It is kept.
@@ -154,7 +154,7 @@ Ci time
 
 One ci run took 86 minutes, against 30.
    Cause: the start-up bench above, at ss_cold, with and without its fault, and 19 tone runs (three corners and 16 mismatch samples) of the whole circuit with the extracted core, 2.2 us each.
-   Fix: the start-up bench converges again, and the tone run ends at 1.7 us. With the extracted core, the one-period windows ending at 1.45, 1.70, 1.95 and 2.20 us agree to 0.01 dB in THD at tt and ss_cold (tone, extracted), because the ring starts stepping near 0.67 us and the time grid repeats from the first period.
+   Fix: the start-up bench converges again, and the tone run ends at 1.7 us. With the extracted core, the one-period windows ending at 1.45, 1.70, 1.95 and 2.20 us agree to 0.01 dB in THD at tt and ss_cold (tone, extracted), because the ring starts stepping near 0.67 us and the time grid repeats from the first period. A clean-clone ci run of commit dedf9bf then took 821 s on 8 cores.
 
 Crossings
 ---------
@@ -172,7 +172,7 @@ Tone bench
 
 THD of the last period moved by 5 dB with the run length, although nothing in the circuit was still settling.
    Cause: with a 0.25 ns step ceiling the time grid, and with it the resolution of each step's switching glitch, differed from period to period until 2.45 us. The one-period windows ending at 1.70, 1.95 and 2.20 us read -84.4, -81.0 and -79.2 dBc at tt, and every window from 2.45 us on read -83.46 dBc and repeated exactly. The columns differed by up to 11 mV for 0.5 ns after an edge between periods, while the output's mean and fundamental stayed within 2 uV, so no slow node was involved.
-   Fix: a 0.125 ns step ceiling, with reltol 1e-4. The grid then repeats from the first period (windows at 1.70, 1.95 and 2.20 us agree to 0.01 dB) and THD reads -83.41 dBc, 0.28 dB from a run with reltol and the ceiling both halved (-83.13 dBc). A halved reltol alone (5e-5 at 0.25 ns) left the grid drifting as before, and reltol 2e-4 at 0.125 ns read -83.47 dBc. These runs are of the circuit before the switch redesign, at tt, schematic.
+   Fix: a 0.125 ns step ceiling, with reltol 1e-4. The grid then repeats from the first period (windows at 1.70, 1.95 and 2.20 us agree to 0.01 dB) and THD reads -83.41 dBc, 0.28 dB from a run with reltol and the ceiling both halved (-83.13 dBc). A halved reltol alone (5e-5 at 0.25 ns) left the grid drifting as before, and reltol 2e-4 at 0.125 ns read -83.47 dBc. These runs are of the circuit before the switch redesign, at tt, schematic. On the final circuit with the extracted core, a 1.7 us run at tt read -74.29 dBc, and the same run with reltol 5e-5 and a 0.0625 ns ceiling read -74.52 dBc, 0.23 dB apart (tone, extracted, commit dedf9bf; the halved run took 281 s of user CPU time).
 
 The whole-circuit benches slowed by a factor of 2 when the switch cell grew.
    Cause: the default sparse solver's factor time grew from 11 s to 158 s for 1 us of tone, while device evaluation grew from 172 s to 206 s.

@@ -16,36 +16,72 @@ The technique follows the thesis "A Low Distortion Sine-Wave Generator Based on 
 
 ## Results
 
-All figures below are from the schematic (kit transistors, rppd and cap_cmim, junction areas and estimated wire loads), from one `signoff run signoff/beitone.toml` of the whole configuration (SIGNOFF OPEN, with the rows of parts not yet built pending). No figure comes from an extracted layout yet, because the core is not drawn, and none comes from the behavioural model, which is not built yet.
+Every figure below comes from one run of `make test` by `.ci/run` on a clean clone of commit dedf9bf (2026-12-22, 8 cores, 821 s in all, exit 0): `signoff run signoff/beitone.toml` gave SIGNOFF OPEN, with only the rows of parts not yet built failing, all listed in signoff/pending, and `signoff run signoff/core.toml` gave SIGNOFF PASS. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance). The bias, the buffers and the filter are simulated from their schematics (kit transistors, rppd and cap_cmim, junction areas). No figure comes from the behavioural model, which is not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
-| THD, 2nd to 11th (thd) | at most -55 dBc | -79.1 dBc | -67.2 dBc | -76.6 dBc | tone, schematic |
-| THD stretch (thd_stretch) | at most -65 dBc at tt | -79.1 dBc | | | tone, schematic |
-| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -80.1 dBc | | | tone, tt, 16 seeds, schematic |
-| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -87.0 dBc | | | tone, tt, 16 seeds, schematic |
-| HD3 and HD5, nominal | | -82.4, -90.7 dBc | -82.1, -91.6 dBc | -82.1, -89.7 dBc | tone, schematic |
-| largest spur, 28th to 32nd (spur_28_32) | at most -50 dBc | -63.4 dBc | -65.7 dBc | -60.6 dBc | tone, schematic |
-| fundamental at out (function_typical, function) | 70 to 110 mV | 83.7 mV | 82.1 mV | 84.7 mV | tone, schematic |
-| wake-up from pd release (wakeup) | at most 1.5 us | 1.070 us | 1.076 us | 1.065 us | tone, schematic |
-| active supply current (idd_active) | at most 3.8 mA at tt | 0.931 mA | 0.711 mA | 1.196 mA | tone, schematic |
-| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 0.680 uA | powerdown, schematic |
-| buffer loop phase margin (buffer_stability) | at least 50 deg | 73.4 deg | 77.1 deg | 62.3 deg | buffer_loop, schematic |
-| buffer unity-gain frequency | | 95.3 MHz | 87.4 MHz | 95.4 MHz | buffer_loop, schematic |
-| buffer DC gain | | 81.2 dB | 78.7 dB | 74.4 dB | buffer_loop, schematic |
-| bias start-up (bias_startup) | at most 500 ns | 57.5 ns | 56.2 ns | 63.4 ns | bias_startup, schematic |
+| THD, 2nd to 11th (thd) | at most -55 dBc | -74.3 dBc | -68.8 dBc | -76.7 dBc | tone, extracted core |
+| HD2, no row | | -75.0 dBc | -69.0 dBc | -78.0 dBc | tone, extracted core |
+| HD3 and HD5, nominal | | -84.6, -110.2 dBc | -84.7, -109.7 dBc | -84.3, -110.1 dBc | tone, extracted core |
+| THD stretch (thd_stretch) | at most -65 dBc at tt | -74.3 dBc | | | tone, extracted core |
+| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -76.3 dBc | | | tone, tt, 16 seeds, extracted core |
+| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -84.5 dBc | | | tone, tt, 16 seeds, extracted core |
+| largest spur, 28th to 32nd (spur_28_32) | at most -50 dBc | -63.6 dBc | -65.9 dBc | -60.7 dBc | tone, extracted core |
+| fundamental at out (function_typical, function) | 70 to 110 mV | 83.7 mV | 82.1 mV | 84.7 mV | tone, extracted core |
+| wake-up from pd release (wakeup) | at most 1.5 us | 1.071 us | 1.078 us | 1.066 us | tone, extracted core |
+| active supply current (idd_active) | at most 3.8 mA at tt | 0.948 mA | 0.726 mA | 1.217 mA | tone, extracted core |
+| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 0.992 uA | powerdown, extracted core |
+| buffer loop phase margin (buffer_stability) | at least 50 deg | 72.5 deg | 74.8 deg | 61.4 deg | buffer_loop, schematic |
+| buffer unity-gain frequency | | 93.9 MHz | 90.0 MHz | 86.9 MHz | buffer_loop, schematic |
+| buffer DC gain | | 79.2 dB | 77.8 dB | 72.6 dB | buffer_loop, schematic |
+| bias start-up (bias_startup) | at most 500 ns | 57.2 ns | 57.2 ns | 63.4 ns | bias_startup, schematic |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | | logic/tb_sequencer.cpp, Verilator |
 | outputs X or Z after reset (sequencer_reset) | 0 | 0 | | | logic/tb_sequencer_reset.sv, Icarus |
 | model against schematic (model_agreement) | at most 3 dB | not measured | | | pending, the model is not built |
 | routed sequencer (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack at least 0 | not measured | | | pending, the flow is not built |
 
-The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The THD row asks for the extracted core in the whole circuit, so it stays pending until the core is drawn, although it is met on the schematic.
+The core drawn and extracted against its schematic, in the same whole circuit. The extracted column repeats the sign-off run above; the schematic column is `signoff sim signoff/beitone.toml tone --corner CORNER --samples 0 --schematic` on commit dedf9bf.
+
+| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|---|---|
+| THD | -85.1 dBc | -74.3 dBc | -76.2 dBc | -68.8 dBc | -75.4 dBc | -76.7 dBc |
+| HD2 | -88.7 dBc | -75.0 dBc | -76.6 dBc | -69.0 dBc | -75.8 dBc | -78.0 dBc |
+| HD3 | -88.0 dBc | -84.6 dBc | -86.6 dBc | -84.7 dBc | -86.5 dBc | -84.3 dBc |
+| spur, 28th to 32nd | -63.4 dBc | -63.6 dBc | -65.7 dBc | -65.9 dBc | -60.6 dBc | -60.7 dBc |
+| fundamental | 83.7 mV | 83.7 mV | 82.1 mV | 82.1 mV | 84.7 mV | 84.7 mV |
+| active supply current | 0.945 mA | 0.948 mA | 0.722 mA | 0.726 mA | 1.213 mA | 1.217 mA |
+
+The extraction costs 14 dB of HD2 at tt and 8 dB at ss_cold. In scratch runs of the extracted netlist at ss_cold with the earlier 2 x 2 um delay capacitor, deleting the capacitors on the PMOS gate lines or on the taps each recovered about 3 dB, so the switches' kicks and the taps' settling depend on the tap (doc/failures.rst, Extracted core).
+
+The core's own configuration, signoff/core.toml, from the same run:
+
+| Row or check | Limit | tt | ss_cold | ff_hot | Run, view |
+|---|---|---|---|---|---|
+| DRC, both kit decks | 0 errors | 0 | | | signoff drc, build/layout/core.gds |
+| LVS against circuits/core.spice | match | match | | | signoff lvs |
+| THD of the comb sum of the four columns at the 30 step ends (core_function) | at most -55 dBc | -100.1 dBc | -93.7 dBc | -96.2 dBc | core_steps, extracted core |
+| least break-before-make gap (break_before_make, own row) | at least 0.05 ns | 0.54 ns | 0.83 ns | 0.49 ns | core_steps, extracted core |
+| spread of the incoming switch's turn-on over the taps, no row | | 0.11 ns | 0.14 ns | 0.10 ns | core_steps, extracted core |
+| THD of the comb sum of the tap levels at rest (tap_levels, own row) | at most -80 dBc | -100.3 dBc | -93.8 dBc | -96.3 dBc | core_taps, extracted core |
+| area | | 54,716 um2 | | | signoff, build/layout/core.gds |
+
+The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The planted faults were caught in the same run: the sequencer shift (sequencer_bench), the start-up injector on the wrong gate line (bias_startup gives no value), the end switch bypassed in the layout (idd_powerdown reads 37.4 uA at ff_hot) and one segment half drawn at its neighbour's length (tap_levels reads -33.3 dBc).
+
+HD2 at ss_cold misses its aim of -70 dBc by 1 dB after three recorded attempts (doc/failures.rst); it stands in signoff/pending as hd2_ss_cold, and THD keeps 13.8 dB of margin there. The spread of the column's mid-step crossing over the taps (1.38 ns at tt) also stands there, against an aim of 0.1 ns.
 
 ![tone at tt](doc/tone_tt.png)
 
 The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of the same sign-off (made by model/plot_tone.py from its tone.raw).
 
-One tone run at tt (2.2 us, 583 transistors and the sequencer through d_cosim) took 304 s of CPU time, measured with `/usr/bin/time` on `signoff sim signoff/beitone.toml tone --corner tt --samples 0` while other simulations shared the machine. That is over the 4 CPU minutes that the plan allows, and it stands in signoff/pending. A maximum step of 0.5 ns took 249 s but moved THD at tt by 3 dB (-82.3 against -79.1 dBc), which is the size of the numerical floor at that level, so the bench keeps 0.25 ns.
+One tone run at tt with the extracted core (1.7 us, the sequencer through d_cosim) took 172 s of user CPU time, measured with `/usr/bin/time -v` on `signoff sim signoff/beitone.toml tone --corner tt --samples 0 -j 1` at commit 2af1d97 while five other simulations shared the machine. The plan allows 4 CPU minutes.
+
+![core layout](doc/core_layout.png)
+
+The core, 420.7 by 130.1 um (from build/layout/core.gds at commit dedf9bf): the 17 ladder resistors in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps as a bus above the four switch arrays of 16 identical cells each. layout/core.py draws it from the kit's PCells into build/layout/core.gds (`make layout`), and layout/render.py renders this picture from that GDS (`make layout-plot`).
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (tone, powerdown, buffer_loop, bias_startup) once at four crossings of the corner ranges, outside CI, and writes doc/crossings.rst: every figure, its corner and the run that made it, with the extracted core in tone and powerdown. In its last run, on commit b98b59f, every run printed its figures and every row was met. The crossing ss at 1.08 V and -40 C with bcs passives, which once left the buffer loop without a phase margin, is kept as a row of signoff/crossings.toml (SIGNOFF PASS in the run above).
 
 ## Use
 
@@ -57,26 +93,27 @@ The tests of the measurement code, then sign-off of every configuration in signo
 
     make test
 
-Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup).
+Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup). `make layout` draws the core into build/layout/core.gds, and `make crossings` runs the crossings (about 6 minutes with `CROSSINGS_WORKERS=4`).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy, pytest and the klayout module (layout/core.py draws the core with the kit's PCells), matplotlib for the tone plot, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout
 
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a file: ladder, switch_array, buffer, bias, filter, core, beitone |
-| benches/ | ngspice decks: tone, powerdown, buffer_loop, bias_startup |
+| benches/ | ngspice decks: tone, powerdown, buffer_loop, bias_startup, core_steps, core_taps; crossings.py for `make crossings` |
 | logic/ | sequencer.sv, its cosimulation wrapper, its Verilator bench and Icarus reset test |
-| model/ | spectrum and wake-up measurement, ladder sizing |
-| signoff/ | configuration, the locked limits copy, pending |
+| model/ | spectrum and wake-up measurement, step and tap-level measurement of the core, ladder sizing, the tone plot |
+| layout/ | core.py draws the core from the kit's PCells, render.py draws doc/core_layout.png |
+| signoff/ | configurations (beitone, core, crossings), the locked limits copies, pending |
 | tests/ | tests of the measurement code, cases/, fixtures/, faults/ |
-| doc/ | design_review.rst, failures.rst |
+| doc/ | design_review.rst, failures.rst, crossings.rst (generated), the plots |
 
 ## Notes on the benches
 
-tone and powerdown start with pd high, so every column, buffer output and out floats at time zero. Their operating point converges only through ngspice's transient fallback, which signoff notes. The power-down switches and clamps set the state that matters, and the figures are taken at least 1.6 us later.
+tone and powerdown start with pd high, so every column, buffer output and out floats at time zero. Their operating point converges only through ngspice's transient fallback, which signoff notes. The power-down switches and clamps set the state that matters, and the figures are taken at least 1.1 us later.
 
-The powerdown bench also prints out_leak_na, the current into out held at 0.6 V through 100 Ohm in power-down (a datasheet figure with no row). Its run goes on to 3.2 us, because c1 recharges through r2 with a 120 ns time constant after pd. At ff_hot it reads -40 nA, which is 40 nA flowing out of the pin into the 0.6 V source (powerdown, ff_hot, schematic).
+The powerdown bench also prints out_leak_na, the current into out held at 0.6 V through 100 Ohm in power-down (a datasheet figure with no row). Its run goes on to 3.2 us, because c1 recharges through r2 with a 120 ns time constant after pd. At ff_hot it reads -36.5 nA, which is 36.5 nA flowing out of the pin into the 0.6 V source (powerdown, ff_hot, extracted core, the run above).
