@@ -4,9 +4,10 @@ bias start-up from rest and from just below the start-up trip point, four buffer
 .csparam ibias_design = {ibias_design}
 .param vmid = {(vrefl + vrefh)/2}
 .option method=gear reltol=1e-4 rshunt=1e12
-* the buffers' tails float while they are powered down, and with the tail capacitor every point of
-* the trip-point sweep at ss_cold fell back to the transient operating point, and the run had not
-* ended after 7 minutes. 1 TOhm from every node to ground (1 pA per volt) gives them a level.
+* the buffers' tails float while they are powered down. with the tail capacitor, points of the
+* trip-point sweep at ss_cold failed gmin and source stepping one after another and fell back to the
+* transient operating point, and the run had not ended after 7 minutes. 1 TOhm from every node to
+* ground (1 pA per volt) gives the tails a level, and the run takes about a minute.
 
 vsupply vdda 0 {vdd}
 vcolumn column_source 0 {vmid}
