@@ -145,7 +145,7 @@ HD2 at out reads -68.8 dBc at ss_cold with the extracted core, against an aim of
 Start-up bench
 --------------
 
-After the buffer's tail capacitor was added, the start-up bench had not ended after 7 minutes at ss_cold, and its run under the planted start-up fault failed the whole sign-off in ci.
+After the buffer's tail capacitor was added, the start-up bench had not ended after 7 minutes at ss_cold. In ci the bias_startup row failed, so its planted fault could catch nothing, and the sign-off failed.
    Cause: the buffers' tails float while they are powered down. With the tail capacitor, points of the trip-point sweep failed gmin and source stepping one after another and fell back to the transient operating point (21 such fallbacks in the first minutes of the log).
    Fix: rshunt = 1e12 in the bench, 1 pA per volt from every node to ground. The run takes about a minute, and settle_ns moved from 57.29 to 57.19 ns at tt (bias_startup, schematic).
 
