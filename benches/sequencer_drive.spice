@@ -1,4 +1,4 @@
-* sequencer drive: clock, d_cosim sequencer and output bridges onto the 64 tap enables and bias_en
+* sequencer drive: clock, d_cosim sequencer, routed enable delays and output bridges onto the 64 tap enables and bias_en
 
 * clock, and pd from the deck's pd_source
 vclk clk_source 0 pulse(0 {vddd} {0.5 / fclk} 0.2n 0.2n {0.5 / fclk - 0.2n} {1 / fclk})
@@ -22,19 +22,23 @@ asequencer [pd_d clk_d]
 + tap_en8_d tap_en7_d tap_en6_d tap_en5_d tap_en4_d tap_en3_d tap_en2_d tap_en1_d
 + tap_en0_d
 + ] sequencer_model
-.model sequencer_model d_cosim simulation="$ROOT/build/logic/sequencer_cosim.so" delay=100p
+.model sequencer_model d_cosim simulation="$ROOT/build/logic/sequencer_cosim.so" delay=10p
+
+* routed arrival of each tap enable after the clock edge, at the corner of {vddd}
+.include benches/enable_delays.spice
 
 aoutputs
 + [
-+ bias_en_d tap_en63_d tap_en62_d tap_en61_d tap_en60_d tap_en59_d tap_en58_d tap_en57_d
-+ tap_en56_d tap_en55_d tap_en54_d tap_en53_d tap_en52_d tap_en51_d tap_en50_d tap_en49_d
-+ tap_en48_d tap_en47_d tap_en46_d tap_en45_d tap_en44_d tap_en43_d tap_en42_d tap_en41_d
-+ tap_en40_d tap_en39_d tap_en38_d tap_en37_d tap_en36_d tap_en35_d tap_en34_d tap_en33_d
-+ tap_en32_d tap_en31_d tap_en30_d tap_en29_d tap_en28_d tap_en27_d tap_en26_d tap_en25_d
-+ tap_en24_d tap_en23_d tap_en22_d tap_en21_d tap_en20_d tap_en19_d tap_en18_d tap_en17_d
-+ tap_en16_d tap_en15_d tap_en14_d tap_en13_d tap_en12_d tap_en11_d tap_en10_d tap_en9_d
-+ tap_en8_d tap_en7_d tap_en6_d tap_en5_d tap_en4_d tap_en3_d tap_en2_d tap_en1_d
-+ tap_en0_d
++ bias_en_d tap_en63_routed tap_en62_routed tap_en61_routed tap_en60_routed tap_en59_routed tap_en58_routed
++ tap_en57_routed tap_en56_routed tap_en55_routed tap_en54_routed tap_en53_routed tap_en52_routed tap_en51_routed
++ tap_en50_routed tap_en49_routed tap_en48_routed tap_en47_routed tap_en46_routed tap_en45_routed tap_en44_routed
++ tap_en43_routed tap_en42_routed tap_en41_routed tap_en40_routed tap_en39_routed tap_en38_routed tap_en37_routed
++ tap_en36_routed tap_en35_routed tap_en34_routed tap_en33_routed tap_en32_routed tap_en31_routed tap_en30_routed
++ tap_en29_routed tap_en28_routed tap_en27_routed tap_en26_routed tap_en25_routed tap_en24_routed tap_en23_routed
++ tap_en22_routed tap_en21_routed tap_en20_routed tap_en19_routed tap_en18_routed tap_en17_routed tap_en16_routed
++ tap_en15_routed tap_en14_routed tap_en13_routed tap_en12_routed tap_en11_routed tap_en10_routed tap_en9_routed
++ tap_en8_routed tap_en7_routed tap_en6_routed tap_en5_routed tap_en4_routed tap_en3_routed tap_en2_routed
++ tap_en1_routed tap_en0_routed
 + ]
 + [
 + bias_en_q tap_en63_q tap_en62_q tap_en61_q tap_en60_q tap_en59_q tap_en58_q tap_en57_q

@@ -20,9 +20,12 @@ module sequencer (
     endfunction
 
     logic [1:0] release_sync;
+    logic gated_clk;
     logic [$clog2(HoldClocks)-1:0] hold_count;
     logic ring_run;
     logic [Stages-1:0] ring;
+    logic [Stages-1:0] ring_next;
+    logic [Arrays*Taps-1:0] tap_en_next;
 
     // release synchroniser
     always_ff @(posedge clk or posedge pd)
@@ -33,32 +36,50 @@ module sequencer (
 
     assign bias_en = release_sync[1];
 
+    // clock gate
+    // In power-down only the synchroniser is clocked. The gate passes its first edge one clock
+    // after bias_en rises, the clock at which the hold counter starts, so the ring is released
+    // at the same clock as with a free clock and the enables of state 0 follow bias_en by one.
+    sg13g2_lgcp_1 clock_gate (
+        .CLK(clk),
+        .GATE(bias_en),
+        .GCLK(gated_clk)
+    );
+
     // ring hold after bias_en
-    always_ff @(posedge clk or posedge pd)
+    always_ff @(posedge gated_clk or posedge pd)
         if (pd)
             hold_count <= '0;
-        else if (bias_en && !ring_run)
+        else if (!ring_run)
             hold_count <= hold_count + 1'b1;
 
     assign ring_run = hold_count == $bits(hold_count)'(HoldClocks - 1);
 
     // one-hot ring with start cell
-    // The counter and ring leave reset straight from pd, unsynchronised. This is safe
-    // because neither changes state until bias_en, which is synchronised, is high.
-    always_ff @(posedge clk or posedge pd)
+    // The counter, the ring and the enables leave reset straight from pd, unsynchronised.
+    // This is safe because their clock stays gated until bias_en, which is synchronised.
+    assign ring_next = ring_run ? {ring[Stages-2:0], ~|ring[Stages-2:0]} : ring;
+
+    always_ff @(posedge gated_clk or posedge pd)
         if (pd)
             ring <= Stages'(1);
-        else if (ring_run)
-            ring <= {ring[Stages-2:0], ~|ring[Stages-2:0]};
+        else
+            ring <= ring_next;
 
-    // tap enables
+    // tap enables, registered from the ring's next state
     for (genvar a = 0; a < Arrays; a++) begin : g_array
         for (genvar j = 0; j < Taps; j++) begin : g_tap
             localparam int Rising = (j - array_shift(a) + Stages) % Stages;
             localparam int Falling = (2 * Stages - j - array_shift(a)) % Stages;
 
-            assign tap_en[a * Taps + j] = bias_en & (ring[Rising] | ring[Falling]);
+            assign tap_en_next[a * Taps + j] = bias_en & (ring_next[Rising] | ring_next[Falling]);
         end
     end
+
+    always_ff @(posedge gated_clk or posedge pd)
+        if (pd)
+            tap_en <= '0;
+        else
+            tap_en <= tap_en_next;
 
 endmodule

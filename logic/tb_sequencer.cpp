@@ -16,6 +16,7 @@ constexpr int steps_per_period = 30;
 constexpr int taps_per_array = 16;
 constexpr int hold_clocks = 32;
 constexpr int synchroniser_clocks = 2;
+constexpr int gate_clocks = 1;
 constexpr int array_shifts[] = {0, 3, 5, 8};
 constexpr int ticks_per_clock = 8;
 constexpr int failures_shown = 20;
@@ -32,19 +33,30 @@ uint64_t taps_of_step(int step) {
     return enables;
 }
 
+uint64_t taps_of_ring(uint32_t ring) {
+    uint64_t enables = 0;
+    for (int stage = 0; stage < steps_per_period; ++stage)
+        if (ring >> stage & 1)
+            enables |= taps_of_step(stage);
+    return enables;
+}
+
 // expected outputs from the count of rising edges since pd fell
+// the enables leave registers behind the clock gate, which passes its first edge one clock after bias_en
 struct Reference {
     bool pd = true;
     long edges = 0;
 
     bool bias_en() const { return !pd && edges >= synchroniser_clocks; }
 
+    bool enables_on() const { return !pd && edges >= synchroniser_clocks + gate_clocks; }
+
     int step() const {
         const long running = edges - synchroniser_clocks - hold_clocks + 1;
         return running > 0 ? int(running % steps_per_period) : 0;
     }
 
-    uint64_t tap_en() const { return bias_en() ? taps_of_step(step()) : 0; }
+    uint64_t tap_en() const { return enables_on() ? taps_of_step(step()) : 0; }
 };
 
 class Bench {
@@ -78,11 +90,21 @@ public:
         dut->eval();
     }
 
+    // in power-down only the synchroniser is clocked
+    void check_gated_clock() {
+        const bool gated_clock = dut->rootp->sequencer__DOT__gated_clk;
+        if (model.pd && pd_held)
+            check(!gated_clock || gated_clock_before, "gated clock rises in power-down");
+        gated_clock_before = gated_clock;
+        pd_held = model.pd;
+    }
+
     void tick(const char* where) {
         drive();
         if (time % ticks_per_clock == 0 && !model.pd)
             ++model.edges;
         check_outputs(where);
+        check_gated_clock();
         ++time;
     }
 
@@ -117,6 +139,8 @@ public:
     long time = 0;
     long checks = 0;
     long failures = 0;
+    bool gated_clock_before = false;
+    bool pd_held = false;
 };
 
 bool one_hot(uint32_t ring) { return std::popcount(ring) == 1; }
@@ -161,12 +185,15 @@ int recovery(Bench& bench, uint32_t state, const std::string& name) {
     bench.run_to_phase(ticks_per_clock - 1, "running before forced state");
     bench.force_ring(state);
 
+    // the enables are registered, so they follow a forced state from the next clock on
     int clocks = 0;
-    while (!one_hot(bench.ring()) && clocks <= steps_per_period) {
+    do {
         for (int i = 0; i < ticks_per_clock; ++i)
             bench.tick_unchecked();
         ++clocks;
-    }
+        bench.check(bench.dut->tap_en == taps_of_ring(bench.ring()),
+                    "tap enables do not map the ring " + std::to_string(clocks) + " clocks after " + name);
+    } while (!one_hot(bench.ring()) && clocks <= steps_per_period);
     bench.check(clocks <= steps_per_period, "ring not one-hot " + std::to_string(clocks) + " clocks after " + name);
 
     // resume the reference at the recovered state
