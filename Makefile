@@ -9,7 +9,7 @@ all: build
 
 include logic/logic.mk
 
-build: sequencer-cosim layout
+build: sequencer-cosim layout flow
 
 # benches, one corner
 tone powerdown: build
@@ -20,6 +20,37 @@ buffer-loop:
 
 bias-startup:
 	signoff sim signoff/beitone.toml bias_startup --corner $(CORNER)
+
+# behavioural model against the whole circuit at one corner
+.PHONY: model
+model: build
+	signoff sim signoff/beitone.toml model --corner $(CORNER) --samples 0
+
+# 1000-draw yield of the model at tt, outside ci; doc/yield.rst and its plot are committed
+YIELD := build/yield
+YIELD_RUN = make yield on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
+
+.PHONY: yield
+yield: build
+	signoff sim signoff/beitone.toml model --corner tt --samples 0 --out $(YIELD)/model
+	signoff sim signoff/beitone.toml model --corner tt --samples 2 -j 2 --out $(YIELD)/model_samples
+	signoff sim signoff/beitone.toml buffer_dc --corner tt --samples 16 --out $(YIELD)/buffer_dc
+	$(PYTHON) model/draws.py $(YIELD)/model/spec/model/tt/parameters.json $(YIELD)/buffer_dc/spec/buffer_dc \
+		--samples $(YIELD)/model_samples/spec/model/tt_sample_*/parameters.json \
+		--run "$(YIELD_RUN)" --record doc/yield.rst --plot doc/yield_hd3_hd5.png
+
+# the model bench at every corner, with the extracted core and with the schematic, outside ci;
+# the datasheet's table of views and its plots are committed
+VIEWS := build/views
+VIEWS_RUN = make views on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
+
+.PHONY: views
+views: build
+	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(VIEWS)/extracted
+	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --schematic --out $(VIEWS)/schematic
+	$(PYTHON) model/plot_views.py $(VIEWS) --run "$(VIEWS_RUN)" --table doc/views.rst --plot doc/thd_corners.png
+	$(PYTHON) model/plot_tone.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/tone_tt.png "tone, tt, extracted core ($(VIEWS_RUN))"
+	$(PYTHON) model/plot_wakeup.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/wakeup_tt.png "tone, tt, extracted core ($(VIEWS_RUN))"
 
 # block benches at the crossings of the corner ranges, outside ci, one core a worker
 CROSSINGS_WORKERS ?= 2

@@ -38,7 +38,7 @@ xfilter buf0 buf1 buf2 buf3 out 0 filter
 cadc out 0 2p
 
 .options method=gear reltol=1e-4 klu
-.save v(clk) v(col0) v(col1) v(col2) v(col3)
+.save v(clk) v(col0) v(col1) v(col2) v(col3) v(buf0) v(buf1) v(buf2) v(buf3)
 + v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
 + v(xcore.xarray0.xgate0.gate) v(xcore.xarray0.xgate1.gate) v(xcore.xarray0.xgate2.gate) v(xcore.xarray0.xgate3.gate) v(xcore.xarray0.xgate4.gate) v(xcore.xarray0.xgate5.gate) v(xcore.xarray0.xgate6.gate) v(xcore.xarray0.xgate7.gate) v(xcore.xarray0.xgate8.gate) v(xcore.xarray0.xgate9.gate) v(xcore.xarray0.xgate10.gate) v(xcore.xarray0.xgate11.gate) v(xcore.xarray0.xgate12.gate) v(xcore.xarray0.xgate13.gate) v(xcore.xarray0.xgate14.gate) v(xcore.xarray0.xgate15.gate)
 + v(xcore.xarray1.xgate0.gate) v(xcore.xarray1.xgate1.gate) v(xcore.xarray1.xgate2.gate) v(xcore.xarray1.xgate3.gate) v(xcore.xarray1.xgate4.gate) v(xcore.xarray1.xgate5.gate) v(xcore.xarray1.xgate6.gate) v(xcore.xarray1.xgate7.gate) v(xcore.xarray1.xgate8.gate) v(xcore.xarray1.xgate9.gate) v(xcore.xarray1.xgate10.gate) v(xcore.xarray1.xgate11.gate) v(xcore.xarray1.xgate12.gate) v(xcore.xarray1.xgate13.gate) v(xcore.xarray1.xgate14.gate) v(xcore.xarray1.xgate15.gate)
@@ -49,8 +49,10 @@ cadc out 0 2p
 set num_threads=1
 set filetype=binary
 
-* the ring starts near 0.67 us, so 2 us holds two whole periods of steady running
-tran 0.1n 1.75u 0 0.25n
+* the ring starts near 0.59 us, so 1.75 us holds two whole periods of steady running.
+* a 0.125 ns step ceiling resolves each switch's kick as the tone bench does; at 0.25 ns the
+* step areas of mismatch sample 1 put HD5 at out 3.5 dB away from the tone bench's own columns
+tran 0.1n 1.75u 0 0.125n
 write core_steps.raw all
 .endc
 

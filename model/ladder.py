@@ -40,14 +40,17 @@ def end_length_um():
     return length_um(end_ohm())
 
 
+def body_sigma_percent(length, width):
+    rsh = MISMATCH_RSH / math.sqrt(length * width)
+    across = 100 * MISMATCH_W / math.sqrt(length) / width
+    along = 100 * MISMATCH_L / math.sqrt(width) / length
+    return math.sqrt(rsh**2 + across**2 + along**2)
+
+
 def half_sigma_percent(length):
     # the heads carry no mismatch in the kit model, so only the body share of a half varies
-    area = length * WIDTH_UM
-    rsh = MISMATCH_RSH / math.sqrt(area)
-    width = 100 * MISMATCH_W / math.sqrt(length) / WIDTH_UM
-    along = 100 * MISMATCH_L / math.sqrt(WIDTH_UM) / length
     body = length * BODY_OHM_PER_UM
-    return math.sqrt(rsh**2 + width**2 + along**2) * body / (body + HEADS_OHM)
+    return body_sigma_percent(length, WIDTH_UM) * body / (body + HEADS_OHM)
 
 
 def segment_sigma_percent(j):

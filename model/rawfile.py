@@ -10,12 +10,12 @@ def read_raw(path):
         data = handle.read()
 
     header, body, encoding = _split_header(data, path)
-    names, points = _parse_header(header, path)
+    names, points, complex_data = _parse_header(header, path)
 
     if encoding == "binary":
-        values = _binary_values(body, len(names), points, path)
+        values = _binary_values(body, len(names), points, complex_data, path)
     else:
-        values = _ascii_values(body, len(names), points, path)
+        values = _ascii_values(body, len(names), points, complex_data, path)
 
     if not np.all(np.isfinite(values)):
         raise RawFileError(f"{path}: non-finite values in the data")
@@ -77,8 +77,8 @@ def _parse_header(lines, path):
         raise RawFileError(f"{path}: header has no variable list")
 
     flags = fields["Flags"].split()
-    if "real" not in flags or "complex" in flags:
-        raise RawFileError(f"{path}: only real data can be read (flags {fields['Flags']!r})")
+    if ("real" in flags) == ("complex" in flags):
+        raise RawFileError(f"{path}: data must be either real or complex (flags {fields['Flags']!r})")
 
     count = _count(fields["No. Variables"], "No. Variables", path)
     points = _count(fields["No. Points"], "No. Points", path)
@@ -95,7 +95,7 @@ def _parse_header(lines, path):
     if len(set(names)) != len(names):
         raise RawFileError(f"{path}: a variable name is listed twice")
 
-    return names, points
+    return names, points, "complex" in flags
 
 
 def _count(text, key, path):
@@ -105,16 +105,17 @@ def _count(text, key, path):
         raise RawFileError(f"{path}: {key} is not a whole number: {text!r}") from None
 
 
-def _binary_values(body, count, points, path):
-    expected = 8 * count * points
+def _binary_values(body, count, points, complex_data, path):
+    width = 16 if complex_data else 8
+    expected = width * count * points
     if len(body) < expected:
         raise RawFileError(f"{path}: truncated, {len(body)} of {expected} data bytes")
     if len(body) > expected:
         raise RawFileError(f"{path}: {len(body) - expected} bytes past the declared points")
-    return np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return np.frombuffer(body, dtype="<c16" if complex_data else "<f8").reshape(points, count)
 
 
-def _ascii_values(body, count, points, path):
+def _ascii_values(body, count, points, complex_data, path):
     try:
         tokens = body.decode("ascii").split()
     except UnicodeDecodeError:
@@ -131,6 +132,15 @@ def _ascii_values(body, count, points, path):
             raise RawFileError(f"{path}: point {i} is numbered {index!r}")
 
     try:
+        if complex_data:
+            return np.array([[_complex(token) for token in row] for row in rows[:, 1:]])
         return rows[:, 1:].astype(float)
     except ValueError as error:
         raise RawFileError(f"{path}: unreadable value ({error})") from None
+
+
+def _complex(token):
+    real, comma, imaginary = token.partition(",")
+    if not comma:
+        raise ValueError(f"{token!r} is not a complex value")
+    return complex(float(real), float(imaginary))
