@@ -14,6 +14,25 @@ The library was missing although the build reported success.
    Cause: vlnggen names its output after the first source ending in .v, and ngspice exits 0 when Verilator fails.
    Fix: the wrapper is linked under a .v name in build/logic, and the rule checks that the library exists.
 
+Routed sequencer
+----------------
+
+The clock tree broke the Liberty fanout limit of 8.
+   Cause: with 100 um between buffers (CTS_BUF_DISTANCE) the root buffer of the gated tree drove all 16 leaf buffers.
+   Fix: 50 um between buffers, which adds a level of branches. The flow reports no violation.
+
+The timing script stopped with signal 11 in its count of fanout violations.
+   Cause: this OpenSTA needs report_check_types to run before sta::max_fanout_violation_count.
+   Fix: logic/flow/sta.tcl runs it first. A crash still fails the flow bench, through the exit status and the incomplete report.
+
+The routed sequencer drew an estimated 55 uA of vddd in power-down.
+   Cause: the clock tree ahead of the gate, which is all that switches in power-down, was built from 8x and 16x buffers.
+   Fix: the tree takes sg13g2_buf_2 and sg13g2_buf_4 alone, which gives 31.4 uA. The active estimate fell from 561 to 436 uA, and the enable spread rose by 0.01 ns.
+
+About half of those 31.4 uA went to five delay buffers and the branch that carried them, ahead of the gate.
+   Cause: the tree builder balances the latency of the two synchroniser flip-flops against that of the registers behind the gate, and does it with delay buffers on the ungated branch.
+   Fix: the tree is built with -no_insertion_delay. The estimate falls to 14.8 uA, the two synchroniser flip-flops and three clock buffers ahead of the gate making most of it, and the hold slack at the fast corner rises from 0.116 to 0.122 ns.
+
 Measurement code
 ----------------
 
@@ -177,3 +196,15 @@ THD of the last period moved by 5 dB with the run length, although nothing in th
 The whole-circuit benches slowed by a factor of 2 when the switch cell grew.
    Cause: the default sparse solver's factor time grew from 11 s to 158 s for 1 us of tone, while device evaluation grew from 172 s to 206 s.
    Fix: KLU, which factors the same matrix in 7.8 s and gives the same figures.
+
+Behavioural model
+-----------------
+
+The first model missed the whole circuit by 3.2 and 5.1 dB of THD on the two fixed mismatch seeds at tt, against 3 dB, while it agreed within 0.2 dB without mismatch.
+   Cause: in a mismatch sample the buffers' own step error adds 2nd harmonic. On seed 1 the sum of the four columns held HD2 of -73.1 dBc and the sum of the four buffer outputs -69.2 dBc (tone, tt, extracted core), while the buffers' dc polynomial and pole hold none of it. The core's step bench at a 0.25 ns step ceiling also resolved each switch's kick less well than the tone bench, so the per-step areas of seed 1 put HD5 at out 3.5 dB away from the tone bench's own columns.
+   Fix: each buffer gets its own step-error terms, fitted to its output in the core's step bench, each column keeps the per-step area that its smooth settling terms leave, and benches/core_steps.sp runs at a 0.125 ns ceiling. The model then reads -69.05 and -71.54 dBc against -69.71 and -72.09 dBc of the whole circuit (thd_error_db 0.66 and 0.55 dB), and -72.64 against -73.42 dBc without mismatch (model bench, tt, extracted core, the code of commit 8d836df).
+
+The planted fault first chosen for the model, one summing resistor 5% long, left every row met.
+   Cause: the comb leaves the path's own 3rd harmonic times the weight error, and each path's own HD3 is near -70 dBc, so the error moves the model's THD from -74.14 to -74.30 dBc and its HD3 from -94.9 to -95.2 dBc (model with the parameters of tt, no mismatch). A summing resistor wired to the wrong buffer gives -76.3 dBc of THD.
+   Fix: the planted fault is a buffer output load typed with 2 fingers of 1 um instead of 20 (tests/faults/buffer_load_narrow.patch). It moves the model's THD to -38.7 dBc and the whole circuit's to -25.8 dBc at tt, and fails the model_thd row.
+
