@@ -21,7 +21,7 @@ xgate15 tap15 col en15 vdda vssa switch_gate
 .ends switch_array
 
 * the gate turns off before the next one turns on, so a column never joins two taps
-* the least gap is 0.54 ns at tt, 0.83 ns at ss_cold and 0.49 ns at ff_hot (core_steps, extracted),
+* the least gap is 0.54 ns at tt, 0.81 ns at ss_cold and 0.49 ns at ff_hot (core_steps, extracted),
 * more than the 0.28 ns and 0.12 ns over which the routed enables spread at the slow and fast corners
 .subckt switch_gate tap col en vdda vssa
 

@@ -37,7 +37,7 @@ First reading
    * - A -70 dBc median of HD3 and HD5 lets the worst of 16 mismatch samples pass -62 dBc with 18% probability.
      - high
      - Median target -73 dBc or lower, column capacitance at most 50 fF.
-     - rows hd3_mismatch and hd5_mismatch (16 samples of benches/tone.sp). The 1000-draw model run is not built yet.
+     - rows hd3_mismatch and hd5_mismatch (16 samples of benches/tone.sp), and the model's 1000-draw run (make yield, doc/yield.rst)
    * - CI time was undercounted once planted faults and a slower extracted corner are added.
      - medium
      - The tone run is 2.2 us with the spectrum over 1.7 to 2.2 us, at most 4 CPU minutes at tt. Circuit faults aim at short benches. With the extracted core the run ends at 1.7 us, with the spectrum over 1.2 to 1.7 us, because every later window reads the same THD to 0.01 dB (doc/failures.rst, Ci time).
@@ -45,7 +45,7 @@ First reading
    * - With the clock running in power-down about 38 flip-flops stay clocked and draw about 6 uA from vddd.
      - medium
      - Ring and counter clocked through kit clock-gate cells, with the flow's power estimate for vddd.
-     - not built yet (clock gating and the OpenROAD flow are pending)
+     - logic/sequencer.sv (one sg13g2_lgcp_1), flow bench vddd_powerdown_ua
    * - With stage 0 set in reset, taps 0, 3, 5 and 8 stay enabled in power-down.
      - low
      - Every tap enable is ANDed with the synchronised release.
@@ -76,8 +76,8 @@ Second reading
      - benches/powerdown.sp, idd_ua (row idd_powerdown), planted layout fault tests/faults/layout_end_switch_bypassed.patch
    * - A spread in routed arrival of the 64 tap enables moves each step edge with the tap voltage. A 1.4 ns spread gives a 2nd harmonic near -55 dBc at out, and 0.12 ns uses the whole -76 dBc switching allotment, while setup and hold still pass and d_cosim switches every enable at the same instant.
      - high
-     - The routed arrival spread of the 64 enables, rising and falling, must stay within 0.1 ns, checked after routing, and the tone bench is to apply the routed delays. Output flip-flops are the fallback if the spread is larger.
-     - not built yet: the flow is pending, and the case stands in signoff/pending (enable_skew)
+     - The routed arrival spread of the 64 enables, rising and falling, must stay below the least break-before-make gap, so that no column ever joins two taps, and the tone bench applies the routed delay of every enable at every corner, so that the THD rows include them. The enables leave flip-flops, which keeps the spread to the clock skew.
+     - logic/flow (flow bench, rows flow_setup_slack, flow_hold_slack and enable_spread) and benches/enable_delays.spice; see the review of the sequencer below
    * - A wake-up taken as the first window within 1% of settled is met by the turn-on step before the ring starts, because a window that holds the step has a large fundamental that crosses the settled value.
      - medium
      - wakeup_us is the end of the first one-period window after which every later window stays within 1% of the settled amplitude.
@@ -116,3 +116,38 @@ The first whole circuit was reviewed on its schematic runs before the core was d
      - medium
      - A 0.15 pF capacitor from the buffer's tail to vdda holds the tail still above 1 GHz. The case is kept as a row of its own at that crossing.
      - signoff/crossings.toml, doc/crossings.rst
+
+Review of the sequencer and the model
+-------------------------------------
+
+The gated and routed sequencer and the behavioural model were reviewed before they were built into the whole circuit. Each case was shown by a run, and the figures are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Enables taken from OR gates behind the ring reach the switches through gates and wires of their own, so their arrivals spread and the spread follows the tap, which adds 2nd harmonic at out that no ideal d_cosim output shows.
+     - high
+     - Each enable is a flip-flop output on the one gated clock, so the spread is the clock skew, and the tone bench delays each enable by its routed arrival at the corner's supply. The spread is 0.28 ns at the slow corner and 0.12 ns at the fast one with the 5% derate, below the least break-before-make gap.
+     - flow bench (rows enable_spread, flow_setup_slack, flow_hold_slack), benches/enable_delays.spice held equal to the routed run by signoff's rebuilt check
+   * - In power-down the clock still reaches the synchroniser, and the tree builder balanced it against the gated registers with five delay buffers ahead of the gate, which put 31.4 uA on vddd.
+     - medium
+     - The tree is built without that balancing (-no_insertion_delay). The estimate is 14.8 uA, with all hold slacks positive.
+     - flow bench, vddd_powerdown_ua (no row, an estimate of OpenSTA at typical)
+   * - The routed delays are chosen in the tone bench by the supply, while the kit's slow library sits at 125 C and the ss_cold corner at -40 C, and the fast library the other way round.
+     - low
+     - None. The slow library's delays are the longer, so ss_cold sees a spread a little wider than its own.
+     - stated in doc/datasheet.rst
+   * - A model whose step terms were fitted to the tone run that it is compared with would agree by construction.
+     - high
+     - The model takes its levels from operating points of the whole circuit held at each ring state, its poles and filter from an ac run of the same circuit, and its step terms from the core's own step bench. The tone run gives only the figure that the model is held to.
+     - model bench (rows model_agreement and model_thd)
+   * - A yield that draws only the ladder, the summing resistors and the buffers leaves out the switches' own mismatch, which sets HD3 and HD5 in the transistor runs.
+     - medium
+     - Each step of each column also gets a random area, with the rms that the switches' mismatch added in the two fixed seeds of the model bench.
+     - make yield, doc/yield.rst
+

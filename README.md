@@ -89,28 +89,28 @@ The main job runs the whole circuit with its sequencer at the typical corner and
 
     make tone
 
-The tests of the measurement code, then sign-off of every configuration in signoff/:
+The tests of the measurement code and the model, then sign-off of every configuration in signoff/:
 
     make test
 
-Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup). `make layout` draws the core into build/layout/core.gds, and `make crossings` runs the crossings (about 6 minutes with `CROSSINGS_WORKERS=4`).
+Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup, model). `make layout` draws the core into build/layout/core.gds, and `make flow` routes the sequencer into build/flow. Three longer runs stay outside CI and record their results in doc/: `make crossings` (about 6 minutes with `CROSSINGS_WORKERS=4`), `make views` (the model bench at every corner with the extracted core and with the schematic, about 20 minutes on 3 cores, for the datasheet's table of views and its plots) and `make yield` (the model's 1000-draw yield, about 16 minutes).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy, pytest and the klayout module (layout/core.py draws the core with the kit's PCells), matplotlib for the tone plot, the IHP SG13G2 kit under $PDK_ROOT, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy, pytest and the klayout module (layout/core.py draws the core with the kit's PCells), matplotlib for the plots, the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD and Yosys, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout
 
 | Folder | Content |
 |---|---|
 | circuits/ | one subcircuit a file: ladder, switch_array, buffer, bias, filter, core, beitone |
-| benches/ | ngspice decks: tone, powerdown, buffer_loop, bias_startup, core_steps, core_taps; crossings.py for `make crossings` |
-| logic/ | sequencer.sv, its cosimulation wrapper, its Verilator bench and Icarus reset test |
-| model/ | spectrum and wake-up measurement, step and tap-level measurement of the core, ladder sizing, the tone plot |
+| benches/ | ngspice decks: tone, powerdown, buffer_loop, bias_startup, buffer_dc, core_steps, core_taps, the model's operating points; the whole circuit and the sequencer's drive with its routed enable delays (generated); crossings.py for `make crossings` |
+| logic/ | sequencer.sv, its cosimulation wrapper, its Verilator bench and Icarus reset test, the OpenROAD flow script and its timing script (flow/), and the generator of the enable delays |
+| model/ | the behavioural model and its bench, the 1000-draw yield, the spectrum and wake-up measurement shared with the benches, step and tap-level measurement of the core, ladder sizing, the plots |
 | layout/ | core.py draws the core from the kit's PCells, render.py draws doc/core_layout.png |
 | signoff/ | configurations (beitone, core, crossings), the locked limits copies, pending |
-| tests/ | tests of the measurement code, cases/, fixtures/, faults/ |
-| doc/ | design_review.rst, failures.rst, crossings.rst (generated), the plots |
+| tests/ | tests of the measurement code and the model, cases/, fixtures/, faults/ |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst, views.rst and yield.rst (generated), the plots |
 
 ## Notes on the benches
 
