@@ -27,9 +27,9 @@ TONE_DECK = ROOT / "benches" / "tone.sp"
 
 TONE_RELEASE_S = 100e-9
 
-# the ac sweep covers the harmonics up to the 32nd (64 MHz), where the buffer still looks like one pole
-AC_START_HZ = 1e6
-AC_STOP_HZ = 64e6
+# the ac sweep starts near dc and covers the harmonics up to the 32nd (64 MHz)
+AC_START_HZ = 10e3
+AC_STOP_HZ = 100e6
 
 # rms noise is taken over the adc's band of interest, well past the filter's two poles
 NOISE_START_HZ = 1e3
@@ -83,17 +83,25 @@ def assemble(deck, body_lines=()):
     return "\n".join(text) + "\n"
 
 
-def simulate(name, text, folder):
-    deck = folder / f"{name}.cir"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+def simulate(decks, folder):
+    """Run each deck in its own ngspice, all at once, and fail on any error of any of them."""
+    runs = []
+    for name, text in decks.items():
+        (folder / f"{name}.cir").write_text(text)
+        log = open(folder / f"{name}.log", "w")
+        runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder,
+                                                 stdout=log, stderr=subprocess.STDOUT)))
+    failures = []
+    for name, log, process in runs:
+        process.wait()
+        log.close()
+        output = (folder / f"{name}.log").read_text(errors="replace")
+        errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+        if process.returncode != 0 or errors:
+            reason = errors[0] if errors else f"exit status {process.returncode}"
+            failures.append(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 # operating points of every ring state, ac response and noise
@@ -162,7 +170,7 @@ def dynamic_parameters(folder, weights):
     poles = []
     for a in range(4):
         ratio = find_vector(vectors, f"v(xbeitone.buf{a})") / find_vector(vectors, f"v(xbeitone.col{a})")
-        poles.append(parameters.fit_pole(frequency, ratio))
+        poles.append(parameters.fit_pole(frequency, ratio, behaviour.FUNDAMENTAL_HZ))
     total = sum(w * find_vector(vectors, f"v(xbeitone.buf{a})") for a, w in enumerate(weights))
     filter = parameters.fit_filter(frequency, find_vector(vectors, "v(out)") / total)
 
@@ -207,12 +215,13 @@ def main(arguments):
     folder = FilePath(environment("SIGNOFF_DIR"))
     vddd = float(environment("SIGNOFF_VDDD"))
 
-    simulate("states", assemble(STATES, states_control(vddd)), folder)
+    # the three runs share no result, so they run side by side, one thread each
+    simulate({"states": assemble(STATES, states_control(vddd)), "core_steps": assemble(STEPS_DECK),
+              "tone": assemble(TONE_DECK)}, folder)
+
     taps, columns, buffers, weights = static_parameters(read_states(folder))
     middle = (taps[0] + taps[-1]) / 2
     poles, filter, noise_uv = dynamic_parameters(folder, weights)
-
-    simulate("core_steps", assemble(STEPS_DECK), folder)
     records = step_records(folder)
 
     paths = []
@@ -224,7 +233,6 @@ def main(arguments):
                       "view": view(environment("SIGNOFF_NETLIST"))})
     model = behaviour.figures(*parameters.read(folder / "parameters.json"))
 
-    simulate("tone", assemble(TONE_DECK), folder)
     tone = read_raw(folder / "tone.raw")
     circuit = tone_figures(find_vector(tone, "time"), find_vector(tone, "v(out)"), TONE_RELEASE_S)
 

@@ -83,14 +83,21 @@ def fit_weights(buffers, out):
     return [float(w) for w in weights]
 
 
-def fit_pole(frequencies, response):
-    """Pole of 1 / (1 + j f / pole) by least squares on the imaginary part of 1 / response - 1."""
+def fit_pole(frequencies, response, at_hz):
+    """Pole of 1 / (1 + j f / pole) with the phase lag of the response at at_hz, relative to its lowest frequency.
+
+    A buffer whose loop has little margin, or whose gain is off, still gives the lag that sets its
+    share of each harmonic's phase, where a fit over a band would not.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
-    lag = np.imag(1 / np.asarray(response) - 1)
-    slope = np.sum(frequencies * lag) / np.sum(frequencies**2)
-    if not slope > 0:
-        raise ModelError("the response does not fall like a pole")
-    return float(1 / slope)
+    response = np.asarray(response)
+    if not frequencies[0] <= 0.01 * at_hz <= 100 * at_hz <= 100 * frequencies[-1]:
+        raise ModelError(f"the response must run from below {0.01 * at_hz:g} Hz to {at_hz:g} Hz or more")
+    # a pole's lag is nearly linear in frequency well below it, so the lag is interpolated in frequency
+    lag = np.interp(at_hz, frequencies, -np.unwrap(np.angle(response / response[0])))
+    if not 0 < lag < np.pi / 2:
+        raise ModelError(f"the response lags by {np.degrees(lag):.1f} degrees at {at_hz:g} Hz, not like a pole")
+    return float((at_hz - frequencies[0]) / np.tan(lag))
 
 
 def fit_filter(frequencies, response):

@@ -289,7 +289,18 @@ def test_fit_pole_of_an_rc_from_an_ac_raw_file(rc_ac):
     frequency = np.real(find_vector(rc_ac, "frequency"))
     ratio = find_vector(rc_ac, "v(out)") / find_vector(rc_ac, "v(in)")
     # 1 kOhm and 1.77 pF
-    assert parameters.fit_pole(frequency, ratio) == pytest.approx(1 / (2 * np.pi * 1e3 * 1.77e-12), rel=1e-3)
+    pole = 1 / (2 * np.pi * 1e3 * 1.77e-12)
+    assert parameters.fit_pole(frequency, ratio, 2e6) == pytest.approx(pole, rel=2e-3)
+    # a gain error leaves the pole
+    assert parameters.fit_pole(frequency, 0.5 * ratio, 2e6) == pytest.approx(pole, rel=2e-3)
+
+
+def test_fit_pole_refuses_a_lead_or_a_sweep_that_misses_dc():
+    frequencies = np.geomspace(1e4, 100e6, 81)
+    with pytest.raises(ModelError):
+        parameters.fit_pole(frequencies, 1 + 2j * np.pi * frequencies * 1e-9, 2e6)
+    with pytest.raises(ModelError):
+        parameters.fit_pole(frequencies[40:], 1 / (1 + 1j * frequencies[40:] / 90e6), 2e6)
 
 
 # parameter file
@@ -341,3 +352,40 @@ def test_garbled_parameter_file_fails(breakage, tmp_path):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(OSError):
         parameters.read(tmp_path / "absent.json")
+
+
+# model bench plumbing
+
+RESISTOR_DECK = "divider\nv1 1 0 1\nr1 1 0 1k\n.control\nop\n.endc\n.end\n"
+
+
+def test_simulate_fails_when_any_deck_fails(tmp_path):
+    from model import bench
+    bench.simulate({"good": RESISTOR_DECK, "other": RESISTOR_DECK}, tmp_path)
+    with pytest.raises(bench.BenchError, match="broken"):
+        bench.simulate({"good": RESISTOR_DECK, "broken": RESISTOR_DECK.replace("r1 1 0 1k", "x1 1 0 absent")},
+                       tmp_path)
+
+
+def test_assemble_refuses_a_missing_include(tmp_path, monkeypatch):
+    from model import bench
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include benches/macro.spice\n.end\n")
+    text = bench.assemble(deck)
+    assert text.splitlines()[:3] == ["title", f".include {tmp_path / 'header.spice'}",
+                                     f".include {tmp_path / 'cells.spice'}"]
+    assert "xbeitone vdda 0 refh refl out bias_en" in text
+    deck.write_text("title\n.include benches/absent.spice\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.assemble(deck)
+
+
+def test_each_ring_state_enables_one_tap_in_each_array():
+    from model import bench
+    for state in range(behaviour.STEPS):
+        enables = bench.enables_of_state(state)
+        assert sorted(e // behaviour.TAPS for e in enables) == [0, 1, 2, 3]
+    assert bench.enables_of_state(0) == {0, 16 + 3, 32 + 5, 48 + 8}
+    assert bench.enables_of_state(14) == {14, 16 + 13, 32 + 11, 48 + 8}

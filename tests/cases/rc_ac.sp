@@ -7,7 +7,7 @@ c1 out 0 1.77p
 
 .control
 set num_threads=1
-ac dec 20 1meg 64meg
+ac dec 20 10k 100meg
 set filetype=binary
 write rc_ac.raw v(in) v(out)
 .endc
