@@ -98,7 +98,7 @@ The first whole circuit was reviewed on its schematic runs before the core was d
      - Covered by
    * - HD2 at the slow corner came from the switch timing, not the buffer. At ss_cold col0 alone carried HD2 of -58.2 dBc and out -67.6 dBc, because the slow rise of each NMOS gate made the mid-step crossing move from 0.87 ns after the clock edge at the lowest tap to 1.42 ns at the highest.
      - high
-     - The turn-on delay now sits ahead of a sharp last inverter (a minimum NMOS discharging a PMOS gate capacitor), and the pass NMOS is 0.6/0.25 um, whose resistance varies less over the taps. The incoming switch's turn-on instant spreads over 0.11 ns of the taps at tt (extracted). HD2 at out is -69.0 dBc at ss_cold, -75.0 dBc at tt and -78.0 dBc at ff_hot (tone, extracted core, the sign-off run of commit dedf9bf), 1 dB short of the -70 dBc aimed for at ss_cold after three recorded attempts (doc/failures.rst), and stands in signoff/pending as hd2_ss_cold. The column's mid-step crossing still spreads over 1.38 ns at tt, set by turn-off kicks on the smallest steps, and stands in signoff/pending as step_spread.
+     - The turn-on delay now sits ahead of a sharp last inverter (a minimum NMOS discharging a PMOS gate capacitor), and the pass NMOS is 0.6/0.25 um, whose resistance varies less over the taps. The incoming switch's turn-on instant spreads over 0.11 ns of the taps at tt (core_steps, extracted). HD2 at out is -68.6 dBc at ss_cold, -74.2 dBc at tt and -77.1 dBc at ff_hot with the routed enable delays (tone, extracted core, the sign-off run of commit 65f330e), 1.4 dB short of the -70 dBc aimed for at ss_cold after three recorded attempts (doc/failures.rst), and stands in signoff/pending as hd2_ss_cold. The column's mid-step crossing still spreads over 1.39 ns at tt, set by turn-off kicks on the smallest steps, and stands in signoff/pending as step_spread.
      - benches/core_steps.sp (switch_spread_ns, step_spread_ns), rows thd and thd_stretch
    * - The break-before-make margin of the switch gate was about 0.1 ns at ff_hot, so an enable arriving 0.1 ns early joined two taps through a column.
      - medium

@@ -159,7 +159,7 @@ HD2 at out reads -68.8 dBc at ss_cold with the extracted core, against an aim of
    Attempt 1: the switch redesign above, whose step timing no longer follows the tap on the schematic (HD2 -75.9 dBc at ss_cold, schematic), gave -68.8 dBc extracted (THD -68.6 dBc).
    Attempt 2: the delay capacitor shortened to 2 x 1.6 um, for a shorter break-before-make gap: THD -68.0 dBc (HD2 -68.2) at ss_cold and -72.5 dBc at tt, worse at both (tone, extracted).
    Attempt 3: the delay capacitor lengthened to 2 x 2.5 um: THD -68.8 dBc (HD2 -69.0) at ss_cold and -74.3 dBc (HD2 -75.0) at tt, with break_ns 0.49 ns at ff_hot (tone and core_steps, extracted). It is kept.
-   The aim stays about 1 dB short and stands in signoff/pending as hd2_ss_cold. THD keeps 13.8 dB of margin to its -55 dBc row there.
+   With the routed enable delays in the whole circuit, HD2 at ss_cold reads -68.6 dBc and THD -68.2 dBc (tone, extracted core, sign-off of commit 65f330e). The aim stays 1.4 dB short and stands in signoff/pending as hd2_ss_cold. THD keeps 13.2 dB of margin to its -55 dBc row there.
 
 Start-up bench
 --------------
@@ -206,5 +206,14 @@ The first model missed the whole circuit by 3.2 and 5.1 dB of THD on the two fix
 
 The planted fault first chosen for the model, one summing resistor 5% long, left every row met.
    Cause: the comb leaves the path's own 3rd harmonic times the weight error, and each path's own HD3 is near -70 dBc, so the error moves the model's THD from -74.14 to -74.30 dBc and its HD3 from -94.9 to -95.2 dBc (model with the parameters of tt, no mismatch). A summing resistor wired to the wrong buffer gives -76.3 dBc of THD.
-   Fix: the planted fault is a buffer output load typed with 2 fingers of 1 um instead of 20 (tests/faults/buffer_load_narrow.patch). It moves the model's THD to -38.7 dBc and the whole circuit's to -25.8 dBc at tt, and fails the model_thd row.
+   Fix: the planted fault is a buffer output load typed with 2 fingers of 1 um instead of 20 (tests/faults/buffer_load_narrow.patch). It moves the model's THD to -38.7 dBc and the whole circuit's to -25.8 dBc at tt without mismatch (model bench, the code of commit 8d836df), and fails the model_thd row.
+
+
+The model bench gave no value under its planted fault in the sign-off, so the fault counted as not caught.
+   Cause: a buffer with a tenth of its output current peaks in its loop (gain up to 5 near 10 MHz at the ring state of the ac run, mismatch seed 1), and the one-pole fit over 1 to 64 MHz found no falling response and stopped the bench.
+   Fix: each buffer's pole is taken from its phase lag at 2 MHz, relative to the response at 10 kHz, where the ac sweep now starts. A buffer that is off in gain or margin still gives it. The normal buffers' poles move from 90 to 93 MHz to 96 to 108 MHz over the corners, and the model's THD by less than 0.01 dB (make views, extracted core).
+
+The model bench gave no value under its planted fault a second time.
+   Cause: the faulty buffer disturbs its own column, whose step levels in the core's step bench then sat 1.38 mV from the taps at rest, and the bench refused to put them in order beyond 1 mV.
+   Fix: the steps take the rotation of the taps that fits best, provided it fits four times better than the next, since any other rotation misses by a whole step somewhere. Under the fault the model's THD then reads -28.6 and -33.9 dBc on the two seeds against -22.8 and -26.2 dBc of the whole circuit (the bench's own processing replayed on the runs of that sign-off), and fails model_thd.
 

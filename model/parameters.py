@@ -45,12 +45,17 @@ def fit_settling(levels, areas, middle):
 
 
 def model_order(levels, taps, shift):
-    """Rotation that puts a period of measured step levels in the model's order for this shift."""
+    """Rotation that puts a period of measured step levels in the model's order for this shift.
+
+    Any other rotation misses by a whole step of the ladder somewhere, so the best one must fit
+    four times better than the next; a column that a faulty buffer disturbs still finds its order.
+    """
     expected = column_levels(taps, shift)
-    misfit = [np.max(np.abs(np.roll(levels, -r) - expected)) for r in range(STEPS)]
-    best = int(np.argmin(misfit))
-    if misfit[best] > 1e-3:
-        raise ModelError(f"the measured steps are {1e3 * misfit[best]:.2f} mV off the taps of shift {shift}")
+    misfit = np.array([np.max(np.abs(np.roll(levels, -r) - expected)) for r in range(STEPS)])
+    best, second = np.argsort(misfit)[:2]
+    if not misfit[best] < 0.25 * misfit[second]:
+        raise ModelError(f"the measured steps fit no rotation of the taps of shift {shift} "
+                         f"({1e3 * misfit[best]:.2f} mV off at best, {1e3 * misfit[second]:.2f} mV next)")
     return (np.arange(STEPS) + best) % STEPS
 
 

@@ -190,8 +190,17 @@ def test_model_order_rotates_measured_steps():
 
 
 def test_model_order_refuses_foreign_steps():
+    # levels drawn at random over the span fit no rotation of the taps much better than another
+    foreign = np.random.default_rng(4).uniform(MIDDLE - SPAN / 2, MIDDLE + SPAN / 2, behaviour.STEPS)
     with pytest.raises(ModelError):
-        parameters.model_order(behaviour.column_levels(cosine_taps(), 0) + 2e-3, cosine_taps(), 0)
+        parameters.model_order(foreign, cosine_taps(), 5)
+
+
+def test_model_order_keeps_a_disturbed_column():
+    taps = cosine_taps()
+    measured = np.roll(behaviour.column_levels(taps, 5), 4) + 1.5e-3
+    order = parameters.model_order(measured, taps, 5)
+    assert measured[order] - 1.5e-3 == pytest.approx(behaviour.column_levels(taps, 5))
 
 
 def test_buffer_own_areas_of_a_buffer_that_only_lags():

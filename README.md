@@ -16,68 +16,56 @@ The technique follows the thesis "A Low Distortion Sine-Wave Generator Based on 
 
 ## Results
 
-Every figure below comes from one run of `make test` by `.ci/run` on a clean clone of commit dedf9bf (2026-12-22, 8 cores, 821 s in all, exit 0): `signoff run signoff/beitone.toml` gave SIGNOFF OPEN, with only the rows of parts not yet built failing, all listed in signoff/pending, and `signoff run signoff/core.toml` gave SIGNOFF PASS. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance). The bias, the buffers and the filter are simulated from their schematics (kit transistors, rppd and cap_cmim, junction areas). No figure comes from the behavioural model, which is not built yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from `signoff run` of each configuration on commit 65f330e (8 cores): signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml each gave SIGNOFF PASS, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance), the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
-| THD, 2nd to 11th (thd) | at most -55 dBc | -74.3 dBc | -68.8 dBc | -76.7 dBc | tone, extracted core |
-| HD2, no row | | -75.0 dBc | -69.0 dBc | -78.0 dBc | tone, extracted core |
-| HD3 and HD5, nominal | | -84.6, -110.2 dBc | -84.7, -109.7 dBc | -84.3, -110.1 dBc | tone, extracted core |
-| THD stretch (thd_stretch) | at most -65 dBc at tt | -74.3 dBc | | | tone, extracted core |
-| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -76.3 dBc | | | tone, tt, 16 seeds, extracted core |
-| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -84.5 dBc | | | tone, tt, 16 seeds, extracted core |
-| largest spur, 28th to 32nd (spur_28_32) | at most -50 dBc | -63.6 dBc | -65.9 dBc | -60.7 dBc | tone, extracted core |
+| THD, 2nd to 11th (thd) | at most -55 dBc | -73.4 dBc | -68.2 dBc | -76.0 dBc | tone, extracted core |
+| HD2, no row | | -74.2 dBc | -68.6 dBc | -77.1 dBc | tone, extracted core |
+| HD3 and HD5, no mismatch | | -84.4, -97.3 dBc | -83.6, -92.4 dBc | -84.3, -101.1 dBc | tone, extracted core |
+| THD stretch (thd_stretch) | at most -65 dBc at tt | -73.4 dBc | | | tone, extracted core |
+| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -76.5 dBc | | | tone, tt, 16 seeds, extracted core |
+| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -83.6 dBc | | | tone, tt, 16 seeds, extracted core |
+| largest spur, 28th to 32nd (spur_28_32) | at most -50 dBc | -63.6 dBc | -66.0 dBc | -60.7 dBc | tone, extracted core |
 | fundamental at out (function_typical, function) | 70 to 110 mV | 83.7 mV | 82.1 mV | 84.7 mV | tone, extracted core |
-| wake-up from pd release (wakeup) | at most 1.5 us | 1.071 us | 1.078 us | 1.066 us | tone, extracted core |
+| wake-up from pd release (wakeup) | at most 1.5 us | 1.072 us | 1.079 us | 1.066 us | tone, extracted core |
 | active supply current (idd_active) | at most 3.8 mA at tt | 0.948 mA | 0.726 mA | 1.217 mA | tone, extracted core |
-| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 0.992 uA | powerdown, extracted core |
+| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 1.008 uA | powerdown, extracted core |
+| model against the whole circuit, seeds 1 and 2 (model_agreement) | at most 3 dB | 0.65, 0.54 dB | | | model, tt, extracted core |
+| model THD, seeds 1 and 2 (model_thd, own row) | at most -55 dBc | -69.0, -71.5 dBc | | | model, tt |
 | buffer loop phase margin (buffer_stability) | at least 50 deg | 72.5 deg | 74.8 deg | 61.4 deg | buffer_loop, schematic |
-| buffer unity-gain frequency | | 93.9 MHz | 90.0 MHz | 86.9 MHz | buffer_loop, schematic |
-| buffer DC gain | | 79.2 dB | 77.8 dB | 72.6 dB | buffer_loop, schematic |
+| worst static HD2 of one buffer, 16 seeds (buffer_linearity, own row) | at most -65 dBc | -80.9 dBc | | | buffer_dc, tt, schematic |
 | bias start-up (bias_startup) | at most 500 ns | 57.2 ns | 57.2 ns | 63.4 ns | bias_startup, schematic |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | | logic/tb_sequencer.cpp, Verilator |
 | outputs X or Z after reset (sequencer_reset) | 0 | 0 | | | logic/tb_sequencer_reset.sv, Icarus |
-| model against schematic (model_agreement) | at most 3 dB | not measured | | | pending, the model is not built |
-| routed sequencer (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack at least 0 | not measured | | | pending, the flow is not built |
+| routing violations (flow_violations) | 0 | 0 | | | flow, routed sequencer |
+| worst setup and hold slack, slow and fast (flow_setup_slack, flow_hold_slack) | at least 0 | 2.566, 0.122 ns | | | flow, routed sequencer, 5% derate |
+| enable arrival spread (enable_spread, own row) | at most 0.48 ns | 0.279 ns | | | flow, slow corner with derate |
 
-The core drawn and extracted against its schematic, in the same whole circuit. The extracted column repeats the sign-off run above; the schematic column is `signoff sim signoff/beitone.toml tone --corner CORNER --samples 0 --schematic` on commit dedf9bf.
-
-| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
-|---|---|---|---|---|---|---|
-| THD | -85.1 dBc | -74.3 dBc | -76.2 dBc | -68.8 dBc | -75.4 dBc | -76.7 dBc |
-| HD2 | -88.7 dBc | -75.0 dBc | -76.6 dBc | -69.0 dBc | -75.8 dBc | -78.0 dBc |
-| HD3 | -88.0 dBc | -84.6 dBc | -86.6 dBc | -84.7 dBc | -86.5 dBc | -84.3 dBc |
-| spur, 28th to 32nd | -63.4 dBc | -63.6 dBc | -65.7 dBc | -65.9 dBc | -60.6 dBc | -60.7 dBc |
-| fundamental | 83.7 mV | 83.7 mV | 82.1 mV | 82.1 mV | 84.7 mV | 84.7 mV |
-| active supply current | 0.945 mA | 0.948 mA | 0.722 mA | 0.726 mA | 1.213 mA | 1.217 mA |
-
-The extraction costs 14 dB of HD2 at tt and 8 dB at ss_cold. In scratch runs of the extracted netlist at ss_cold with the earlier 2 x 2 um delay capacitor, deleting the capacitors on the PMOS gate lines or on the taps each recovered about 3 dB, so the switches' kicks and the taps' settling depend on the tap (doc/failures.rst, Extracted core).
-
-The core's own configuration, signoff/core.toml, from the same run:
+The core's own configuration, signoff/core.toml, from the same commit:
 
 | Row or check | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
 | DRC, both kit decks | 0 errors | 0 | | | signoff drc, build/layout/core.gds |
 | LVS against circuits/core.spice | match | match | | | signoff lvs |
-| THD of the comb sum of the four columns at the 30 step ends (core_function) | at most -55 dBc | -100.1 dBc | -93.7 dBc | -96.2 dBc | core_steps, extracted core |
-| least break-before-make gap (break_before_make, own row) | at least 0.05 ns | 0.54 ns | 0.83 ns | 0.49 ns | core_steps, extracted core |
-| spread of the incoming switch's turn-on over the taps, no row | | 0.11 ns | 0.14 ns | 0.10 ns | core_steps, extracted core |
+| THD of the comb sum of the four columns at the 30 step ends (core_function) | at most -55 dBc | -100.1 dBc | -93.6 dBc | -96.2 dBc | core_steps, extracted core |
+| least break-before-make gap (break_before_make, own row) | at least 0.05 ns | 0.539 ns | 0.814 ns | 0.488 ns | core_steps, extracted core |
 | THD of the comb sum of the tap levels at rest (tap_levels, own row) | at most -80 dBc | -100.3 dBc | -93.8 dBc | -96.3 dBc | core_taps, extracted core |
 | area | | 54,716 um2 | | | signoff, build/layout/core.gds |
 
-The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The planted faults were caught in the same run: the sequencer shift (sequencer_bench), the start-up injector on the wrong gate line (bias_startup gives no value), the end switch bypassed in the layout (idd_powerdown reads 37.4 uA at ff_hot) and one segment half drawn at its neighbour's length (tap_levels reads -33.3 dBc).
+The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The planted faults caught are the sequencer shift (sequencer_bench), the start-up injector on the wrong gate line (bias_startup gives no value), the end switch bypassed in the layout (idd_powerdown), one segment half drawn at its neighbour's length (tap_levels) and the buffers' output load typed with a tenth of its fingers (model_thd).
 
-HD2 at ss_cold misses its aim of -70 dBc by 1 dB after three recorded attempts (doc/failures.rst); it stands in signoff/pending as hd2_ss_cold, and THD keeps 13.8 dB of margin there. The spread of the column's mid-step crossing over the taps (1.38 ns at tt) also stands there, against an aim of 0.1 ns.
+Two aims of the design stay in signoff/pending with their figures after three recorded attempts (doc/failures.rst): HD2 at ss_cold reads -68.6 dBc against -70 dBc, with 13.2 dB of margin to the THD row, and the column's mid-step crossing spreads over 1.39 ns of the taps at tt against 0.1 ns.
 
 ![tone at tt](doc/tone_tt.png)
 
-The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of the same sign-off (made by model/plot_tone.py from its tone.raw).
-
-One tone run at tt with the extracted core (1.7 us, the sequencer through d_cosim) took 172 s of user CPU time, measured with `/usr/bin/time -v` on `signoff sim signoff/beitone.toml tone --corner tt --samples 0 -j 1` at commit 2af1d97 while five other simulations shared the machine. The plan allows 4 CPU minutes.
+The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of `make views` (model/plot_tone.py). One tone run at tt (1.7 us) took about 3 minutes on one core while other simulations shared the machine.
 
 ![core layout](doc/core_layout.png)
 
-The core, 420.7 by 130.1 um (from build/layout/core.gds at commit dedf9bf): the 17 ladder resistors in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps as a bus above the four switch arrays of 16 identical cells each. layout/core.py draws it from the kit's PCells into build/layout/core.gds (`make layout`), and layout/render.py renders this picture from that GDS (`make layout-plot`).
+The core, 420.7 by 130.1 um: the 17 ladder resistors in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps as a bus above the four switch arrays of 16 identical cells each. layout/core.py draws it from the kit's PCells into build/layout/core.gds (`make layout`), and layout/render.py renders this picture from that GDS (`make layout-plot`).
+
+The sequencer is routed by the kit's stock OpenROAD flow (`make flow`, logic/flow): 101 flip-flops and 508 cells in a 194 by 194 um block, with the ring, its counter and its 64 enable registers behind one sg13g2_lgcp_1. Its vddd current is an OpenSTA estimate of 14.8 uA in power-down and 419 uA while running, at typical.
 
 ## Crossings
 
@@ -93,7 +81,7 @@ The tests of the measurement code and the model, then sign-off of every configur
 
     make test
 
-Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup, model). `make layout` draws the core into build/layout/core.gds, and `make flow` routes the sequencer into build/flow. Three longer runs stay outside CI and record their results in doc/: `make crossings` (about 6 minutes with `CROSSINGS_WORKERS=4`), `make views` (the model bench at every corner with the extracted core and with the schematic, about 20 minutes on 3 cores, for the datasheet's table of views and its plots) and `make yield` (the model's 1000-draw yield, about 16 minutes).
+Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup, model). `make layout` draws the core into build/layout/core.gds, and `make flow` routes the sequencer into build/flow. Three longer runs stay outside CI and record their results in doc/: `make crossings` (about 6 minutes with `CROSSINGS_WORKERS=4`), `make views` (the model bench at every corner with the extracted core and with the schematic, about 20 minutes on 3 cores, for the datasheet's table of views and its plots) and `make yield` (the model's 1000-draw yield, about 11 minutes on this machine while other runs shared it, of which the draws take about a second).
 
 ## Tools
 
