@@ -100,7 +100,7 @@ Electrical characteristics
 
 Min and max are over the three corners and typ is at tt, unless a row names one corner. Each figure comes from one of three runs:
 
-- sign-off: `signoff run signoff/beitone.toml` on commit 65f330e (SIGNOFF PASS), whose benches are tone, powerdown, buffer_loop, bias_startup, model and flow;
+- sign-off: `make test` run by `.ci/run` on a clean clone of commit c6c562e, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml; the benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
 - views: `make views` on commit 65f330e, the model bench at each corner with the extracted core and again with the schematic (table below);
 - flow: the flow bench of the same sign-off run, from OpenSTA at the typical library.
 
@@ -367,7 +367,7 @@ The yield below draws the ladder's half-segments and the summing resistors from 
 Layout
 ------
 
-The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 420.7 by 130.1 um (54,716 um2). The 17 ladder resistors lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps run as a bus above the four arrays of 16 identical switch cells each. It passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run of signoff/core.toml named above. The bias, the buffers and the filter are not drawn yet.
+The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 420.7 by 130.1 um (54,716 um2). The 17 ladder resistors lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps run as a bus above the four arrays of 16 identical switch cells each. It passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run named above. The bias, the buffers and the filter are not drawn yet.
 
 .. image:: core_layout.png
 

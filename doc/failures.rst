@@ -215,5 +215,5 @@ The model bench gave no value under its planted fault in the sign-off, so the fa
 
 The model bench gave no value under its planted fault a second time.
    Cause: the faulty buffer disturbs its own column, whose step levels in the core's step bench then sat 1.38 mV from the taps at rest, and the bench refused to put them in order beyond 1 mV.
-   Fix: the steps take the rotation of the taps that fits best, provided it fits four times better than the next, since any other rotation misses by a whole step somewhere. Under the fault the model's THD then reads -28.6 and -33.9 dBc on the two seeds against -22.8 and -26.2 dBc of the whole circuit (the bench's own processing replayed on the runs of that sign-off), and fails model_thd.
+   Fix: the steps take the rotation of the taps that fits best, provided it fits four times better than the next, since any other rotation misses by a whole step somewhere. Under the fault the model's THD then reads -28.6 and -33.9 dBc on the two seeds against -22.8 and -26.2 dBc of the whole circuit (the planted fault's runs in the ci sign-off of commit c6c562e), and fails model_thd.
 

@@ -16,7 +16,7 @@ The technique follows the thesis "A Low Distortion Sine-Wave Generator Based on 
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from `signoff run` of each configuration on commit 65f330e (8 cores): signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml each gave SIGNOFF PASS, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance), the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from one run of `make test` by `.ci/run` on a clean clone of commit c6c562e (2026-12-22, 8 cores, 1371 s in all, exit 0): `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance), the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 | worst setup and hold slack, slow and fast (flow_setup_slack, flow_hold_slack) | at least 0 | 2.566, 0.122 ns | | | flow, routed sequencer, 5% derate |
 | enable arrival spread (enable_spread, own row) | at most 0.48 ns | 0.279 ns | | | flow, slow corner with derate |
 
-The core's own configuration, signoff/core.toml, from the same commit:
+The core's own configuration, signoff/core.toml, from the same run:
 
 | Row or check | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
