@@ -11,9 +11,16 @@ include logic/logic.mk
 
 build: sequencer-cosim layout flow
 
-# benches, one corner
+# benches, one corner, no mismatch samples
 tone powerdown: build
-	signoff sim signoff/beitone.toml $@ --corner $(CORNER)
+	signoff sim signoff/beitone.toml $@ --corner $(CORNER) --samples 0
+
+# the tone bench's 16 fixed mismatch samples at tt
+MISMATCH_WORKERS ?= 2
+
+.PHONY: tone-mismatch
+tone-mismatch: build
+	signoff sim signoff/beitone.toml tone --corner tt --samples 16 -j $(MISMATCH_WORKERS) --out build/tone_mismatch
 
 buffer-loop:
 	signoff sim signoff/beitone.toml buffer_loop --corner $(CORNER)
