@@ -49,7 +49,7 @@ views: build
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(VIEWS)/extracted
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --schematic --out $(VIEWS)/schematic
 	$(PYTHON) model/plot_views.py $(VIEWS) --run "$(VIEWS_RUN)" --table doc/views.rst --plot doc/thd_corners.png
-	$(PYTHON) model/plot_tone.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/tone_tt.png doc/wakeup_tt.png \
+	$(PYTHON) model/measure/plot_tone.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/tone_tt.png doc/wakeup_tt.png \
 		"tone, tt, extracted core ($(VIEWS_RUN))"
 
 # block benches at the crossings of the corner ranges, outside ci, one core a worker

@@ -81,7 +81,7 @@ Second reading
    * - A wake-up taken as the first window within 1% of settled is met by the turn-on step before the ring starts, because a window that holds the step has a large fundamental that crosses the settled value.
      - medium
      - wakeup_us is the end of the first one-period window after which every later window stays within 1% of the settled amplitude.
-     - model/spectrum.py, tests/test_spectrum.py (a step at release followed by a late sine)
+     - model/measure/spectrum.py, tests/test_spectrum.py (a step at release followed by a late sine)
 
 Review of the first circuit
 ---------------------------

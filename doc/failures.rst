@@ -114,7 +114,7 @@ Core bench
 
 The step measure failed on the extracted core.
    Cause: signoff names an inner net of an extracted cell by its flat name (v(xcore.xarray0_xgate5_gate)), not by the schematic's hierarchy.
-   Fix: model/steps.py reads either name.
+   Fix: model/measure/steps.py reads either name.
 
 A core_steps run on the extracted core took 27 minutes on a loaded machine, too long to rerun under a planted layout fault at every corner.
    Cause: the bench holds the buffers and the filter as the columns' load, and the default sparse solver spent most of the run factoring the matrix.

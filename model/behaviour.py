@@ -2,10 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-if __package__:
-    from .spectrum import HIGHEST_ORDER, fundamental_mv, hd_dbc, spur_dbc, thd_dbc
-else:
-    from spectrum import HIGHEST_ORDER, fundamental_mv, hd_dbc, spur_dbc, thd_dbc
+from .measure.spectrum import HIGHEST_ORDER, fundamental_mv, hd_dbc, spur_dbc, thd_dbc
 
 STEPS = 30
 TAPS = 16

@@ -8,17 +8,17 @@ import numpy as np
 
 if __package__:
     from . import behaviour, parameters
-    from .command import print_figures, run
-    from .rawfile import find_vector, read_raw
-    from .spectrum import figures as tone_figures
-    from .steps import last_period
+    from .measure.command import print_figures, run
+    from .measure.rawfile import find_vector, read_raw
+    from .measure.spectrum import figures as tone_figures
+    from .measure.steps import last_period
 else:
-    import behaviour
-    import parameters
-    from command import print_figures, run
-    from rawfile import find_vector, read_raw
-    from spectrum import figures as tone_figures
-    from steps import last_period
+    sys.path.insert(0, str(FilePath(__file__).resolve().parents[1]))
+    from model import behaviour, parameters
+    from model.measure.command import print_figures, run
+    from model.measure.rawfile import find_vector, read_raw
+    from model.measure.spectrum import figures as tone_figures
+    from model.measure.steps import last_period
 
 ROOT = FilePath(__file__).resolve().parents[1]
 STATES = ROOT / "benches" / "model_states.spice"

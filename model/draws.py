@@ -3,20 +3,22 @@ import glob
 import math
 import os
 import resource
+import sys
 import time
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
 if __package__:
-    from . import behaviour, buffer_dc, ladder, parameters
-    from .rawfile import find_vector, read_raw
+    from . import behaviour, ladder, parameters
+    from .measure import buffer_dc
+    from .measure.rawfile import find_vector, read_raw
 else:
-    import behaviour
-    import buffer_dc
-    import ladder
-    import parameters
-    from rawfile import find_vector, read_raw
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model import behaviour, ladder, parameters
+    from model.measure import buffer_dc
+    from model.measure.rawfile import find_vector, read_raw
 
 DRAWS = 1000
 SEED = 7

@@ -3,12 +3,8 @@ import math
 
 import numpy as np
 
-if __package__:
-    from .behaviour import (SHIFTS, STEPS, TAPS, Buffer, Filter, ModelError, Path, Settling, buffer_levels,
-                            column_levels, settling_areas)
-else:
-    from behaviour import (SHIFTS, STEPS, TAPS, Buffer, Filter, ModelError, Path, Settling, buffer_levels,
-                           column_levels, settling_areas)
+from .behaviour import (SHIFTS, STEPS, TAPS, Buffer, Filter, ModelError, Path, Settling, buffer_levels,
+                        column_levels, settling_areas)
 
 ARRAYS = len(SHIFTS)
 

@@ -8,7 +8,7 @@ import pytest
 
 from model import behaviour, ladder, parameters
 from model.behaviour import Buffer, Filter, ModelError, Path, Settling
-from model.rawfile import find_vector, read_raw
+from model.measure.rawfile import find_vector, read_raw
 
 ROOT = FilePath(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.rawfile import RawFileError, find_vector, read_raw
-from model.spectrum import (
+from model.measure.rawfile import RawFileError, find_vector, read_raw
+from model.measure.spectrum import (
     SpectrumError,
     fundamental_mv,
     fundamental_track,
@@ -255,7 +255,7 @@ def test_broken_ascii_raises(breakage, tmp_path):
 def run(arguments=(), **environment):
     env = {k: v for k, v in os.environ.items() if k not in ("SIGNOFF_DIR", "BEITONE_RELEASE_S")}
     env.update(environment)
-    return subprocess.run([sys.executable, "model/spectrum.py", *map(str, arguments)],
+    return subprocess.run([sys.executable, "model/measure/spectrum.py", *map(str, arguments)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
 
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.rawfile import RawFileError
-from model.steps import (
+from model.measure.rawfile import RawFileError
+from model.measure.steps import (
     CONDUCTION_V,
     StepsError,
     break_gaps,
@@ -359,7 +359,7 @@ def write_raw(path, vectors):
 def run(arguments=(), **environment):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     env.update(environment)
-    return subprocess.run([sys.executable, "model/steps.py", *map(str, arguments)],
+    return subprocess.run([sys.executable, "model/measure/steps.py", *map(str, arguments)],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
 
 

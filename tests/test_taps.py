@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.rawfile import RawFileError
-from model.taps import TapsError, comb_sequence, figures, read_taps, tap_of_step
+from model.measure.rawfile import RawFileError
+from model.measure.taps import TapsError, comb_sequence, figures, read_taps, tap_of_step
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "core_taps_op.sp"
@@ -111,7 +111,7 @@ def test_missing_tap_fails(tap_raw, tmp_path):
 
 
 def test_command_line_fails_without_file(tmp_path):
-    result = subprocess.run(["python3", str(ROOT / "model" / "taps.py"), str(tmp_path / "none.raw")],
+    result = subprocess.run(["python3", str(ROOT / "model" / "measure" / "taps.py"), str(tmp_path / "none.raw")],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "taps:" in result.stderr

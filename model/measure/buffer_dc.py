@@ -1,15 +1,18 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
 if __package__:
+    from ..parameters import fit_buffer
     from .command import print_figures, raw_path, run
-    from .parameters import fit_buffer
     from .rawfile import find_vector, read_raw
 else:
-    from command import print_figures, raw_path, run
-    from parameters import fit_buffer
-    from rawfile import find_vector, read_raw
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    from model.measure.command import print_figures, raw_path, run
+    from model.measure.rawfile import find_vector, read_raw
+    from model.parameters import fit_buffer
 
 
 class BufferError(ValueError):

@@ -59,7 +59,7 @@ Two aims of the design stay in signoff/pending with their figures after three re
 
 ![tone at tt](doc/tone_tt.png)
 
-The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of `make views` (model/plot_tone.py). One tone run at tt (1.7 us) took about 3 minutes on one core while other simulations shared the machine.
+The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of `make views` (model/measure/plot_tone.py). One tone run at tt (1.7 us) took about 3 minutes on one core while other simulations shared the machine.
 
 ![core layout](doc/core_layout.png)
 
@@ -94,7 +94,8 @@ The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU
 | circuits/ | one subcircuit a file: ladder, switch_array, buffer, bias, filter, core, beitone |
 | benches/ | ngspice decks: tone, powerdown, buffer_loop, bias_startup, buffer_dc, core_steps, core_taps, the model's operating points; the whole circuit and the sequencer's drive with its routed enable delays (generated); crossings.py for `make crossings` |
 | logic/ | sequencer.sv, its cosimulation wrapper, its Verilator bench and Icarus reset test, the OpenROAD flow script and its timing script (flow/), and the generator of the enable delays |
-| model/ | the behavioural model and its bench, the 1000-draw yield, the spectrum and wake-up measurement shared with the benches, step and tap-level measurement of the core, ladder sizing, the plots |
+| model/ | the behavioural model and its bench, the 1000-draw yield, ladder sizing, the plot of the views |
+| model/measure/ | the spectrum and wake-up measurement shared with the benches, step and tap-level measurement of the core, the buffer's dc figures, the tone plot |
 | layout/ | core.py draws the core from the kit's PCells, render.py draws doc/core_layout.png |
 | signoff/ | configurations (beitone, core, crossings), the locked limits copies, pending |
 | tests/ | tests of the measurement code and the model, cases/, fixtures/, faults/ |
