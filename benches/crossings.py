@@ -3,553 +3,223 @@
 
 import argparse
 import concurrent.futures
-import dataclasses
+import csv
 import datetime
 import hashlib
-import json
-import os
 import re
 import shutil
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = Path(__file__).resolve().parents[1]
 WORK = "build/crossings"
-NAME = "beitone_crossings"
-CONFIG = f"{WORK}/{NAME}.toml"
-LIMITS = f"{WORK}/{NAME}.limits.toml"
+CONFIG = f"{WORK}/beitone_crossings.toml"
+LIMITS = f"{WORK}/beitone_crossings.limits.toml"
 MAIN_CONFIG = "signoff/beitone.toml"
 LOCKED_LIMITS = "signoff/beitone.limits.toml"
 DOCUMENT = "doc/crossings.rst"
-SOURCES = ["circuits", "benches", "logic", "model"]
+SOURCES = ["circuits", "benches", "logic", "layout", "model", "signoff", "Makefile", "build/layout/core.gds"]
 
 # longest first, so that the workers finish together
 BENCHES = ["tone", "powerdown", "buffer_loop", "bias_startup"]
-WORKERS = 2
 
-
-@dataclasses.dataclass
-class Crossing:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    passives: str
-    about: str
-
-
+# name, process, vdd, temp, passives, what it crosses
 CROSSINGS = [
-    Crossing("ss_cold_bcs", "ss", 1.08, -40, "bcs", "slow and cold transistors, low-resistance passives"),
-    Crossing("ff_hot_low", "ff", 1.08, 125, "bcs", "fast and hot transistors at low supply"),
-    Crossing("ff_hot_wcs", "ff", 1.32, 125, "wcs", "fast and hot transistors, high-resistance passives"),
-    Crossing("tt_wcs", "tt", 1.2, 27, "wcs", "typical transistors, high-resistance passives"),
+    ("ss_cold_bcs", "ss", 1.08, -40, "bcs", "slow and cold transistors, low-resistance passives"),
+    ("ff_hot_low", "ff", 1.08, 125, "bcs", "fast and hot transistors at low supply"),
+    ("ff_hot_wcs", "ff", 1.32, 125, "wcs", "fast and hot transistors, high-resistance passives"),
+    ("tt_wcs", "tt", 1.2, 27, "wcs", "typical transistors, high-resistance passives"),
 ]
-
-BENCH_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-FIGURE = re.compile(r"^(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?(?:\.\.[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)?)$")
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-VIEW_LINE = re.compile(r"^Not a sign-off\. (.*); runs in \S+$")
-EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by \w+", re.MULTILINE)
 
 
 class CrossingsError(RuntimeError):
     pass
 
 
-def path(relative):
-    return os.path.join(ROOT, relative)
-
-
-def read_toml(relative):
-    with open(path(relative), "rb") as handle:
-        return tomllib.load(handle)
-
-
-def locked_params(limits):
-    # the references and the clock are the same at every locked corner; vddd follows vdd
-    shared = None
-    for corner in limits["corner"]:
-        params = {key: value for key, value in corner["params"].items() if key != "vddd"}
-        if corner["params"].get("vddd") != corner["vdd"]:
-            raise CrossingsError(f"locked corner {corner['name']} has vddd apart from vdd")
-        if shared is not None and params != shared:
-            raise CrossingsError(f"locked corner {corner['name']} has other references or clock")
-        shared = params
-    if not shared:
-        raise CrossingsError(f"no corner in {LOCKED_LIMITS}")
-    return shared
-
-
-def toml_value(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    return repr(value)
-
-
-def corner_table(crossing, params):
-    values = {"vddd": crossing.vdd, **params}
-    inline = ", ".join(f"{key} = {toml_value(value)}" for key, value in values.items())
-    lines = [
-        "",
-        "[[corner]]",
-        f'name = "{crossing.name}"',
-        f'process = "{crossing.process}"',
-        f"vdd = {toml_value(crossing.vdd)}",
-        f"temp = {toml_value(crossing.temp)}",
-        f'res = "{crossing.passives}"',
-        f'cap = "{crossing.passives}"',
-        f'hbt = "{crossing.passives}"',
-        f"params = {{{inline}}}",
-    ]
-    return "\n".join(lines) + "\n"
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
 
 
 def write_configuration():
-    os.makedirs(path(WORK), exist_ok=True)
-    limits = read_toml(LOCKED_LIMITS)
-    params = locked_params(limits)
-    locked_names = {corner["name"] for corner in limits["corner"]}
-    for crossing in CROSSINGS:
-        if crossing.name in locked_names:
-            raise CrossingsError(f"crossing {crossing.name} has the name of a locked corner")
-
-    with open(path(LOCKED_LIMITS)) as handle:
-        text = handle.read()
-    if not text.endswith("\n"):
-        text += "\n"
+    # the references and the clock are those of the locked tt corner, and vddd follows vdd
+    text = (ROOT / LOCKED_LIMITS).read_text()
+    locked = {corner["name"]: corner for corner in tomllib.loads(text)["corner"]}
+    params = dict(locked["tt"]["params"])
     text += "\n# crossings of the corner ranges, added by benches/crossings.py\n"
-    text += "".join(corner_table(crossing, params) for crossing in CROSSINGS)
-    with open(path(LIMITS), "w") as handle:
-        handle.write(text)
+    for name, process, vdd, temp, passives, _ in CROSSINGS:
+        if name in locked:
+            raise CrossingsError(f"crossing {name} has the name of a locked corner")
+        values = ", ".join(f"{key} = {value!r}" for key, value in {**params, "vddd": vdd}.items())
+        text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd!r}\ntemp = {temp!r}\n'
+                 f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\nparams = {{{values}}}\n')
+    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    (ROOT / LIMITS).write_text(text)
 
-    # only the include line changes, so cells, benches and faults stay those of the main configuration
-    with open(path(MAIN_CONFIG)) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    includes = [index for index, line in enumerate(lines) if re.match(r"^include\s*=", line)]
-    if len(includes) != 1:
+    # only the include line changes, so cells and benches stay those of the main configuration
+    main, count = re.subn(r'^include\s*=.*$', f'include = "{LIMITS}"', (ROOT / MAIN_CONFIG).read_text(),
+                          flags=re.MULTILINE)
+    if count != 1:
         raise CrossingsError(f"{MAIN_CONFIG} must have exactly one include line")
-    lines[includes[0]] = f'include = "{LIMITS}"\n'
-    with open(path(CONFIG), "w") as handle:
-        handle.write(f"# generated by benches/crossings.py from {MAIN_CONFIG}\n")
-        handle.writelines(lines)
-
-    check = subprocess.run(["signoff", "validate", CONFIG], cwd=ROOT,
-                           capture_output=True, text=True)
-    sys.stdout.write(check.stdout)
-    sys.stderr.write(check.stderr)
-    if check.returncode != 0:
+    (ROOT / CONFIG).write_text(f"# generated by benches/crossings.py from {MAIN_CONFIG}\n" + main)
+    if subprocess.run(["signoff", "validate", CONFIG], cwd=ROOT).returncode != 0:
         raise CrossingsError(f"signoff validate {CONFIG} failed")
-
-    corners = {corner["name"] for corner in read_toml(LIMITS)["corner"]}
-    missing = [crossing.name for crossing in CROSSINGS if crossing.name not in corners]
-    if missing:
-        raise CrossingsError(f"{LIMITS} lacks {', '.join(missing)}")
-
-
-def run_folder(bench, corner):
-    return f"{WORK}/{bench}.{corner}"
-
-
-def log_base(bench, corner):
-    return f"{WORK}/logs/{bench}.{corner}"
-
-
-def command(bench, corner):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-            "-j", "1", "--out", run_folder(bench, corner)]
-
-
-def run_one(bench, corner):
-    base = path(log_base(bench, corner))
-    shutil.rmtree(path(run_folder(bench, corner)), ignore_errors=True)
-
-    arguments = command(bench, corner)
-    timer = shutil.which("time", path="/usr/bin")
-    if timer:
-        arguments = [timer, "-f", "%U %S", "-o", base + ".cpu"] + arguments
-    with open(base + ".stdout", "w") as out, open(base + ".stderr", "w") as err:
-        result = subprocess.run(arguments, cwd=ROOT, stdout=out, stderr=err)
-    with open(base + ".rc", "w") as handle:
-        handle.write(f"{result.returncode}\n")
-    return bench, corner, result.returncode
+    return params
 
 
 def source_hashes():
-    hashes = {}
-    for folder in SOURCES:
-        for directory, _, names in os.walk(path(folder)):
-            for name in names:
-                relative = os.path.relpath(os.path.join(directory, name), ROOT)
-                if "__pycache__" in relative or relative == "benches/crossings.py":
-                    continue
-                with open(path(relative), "rb") as handle:
-                    hashes[relative] = hashlib.sha1(handle.read()).hexdigest()
-    return hashes
+    files = []
+    for source in SOURCES:
+        path = ROOT / source
+        files.extend([path] if path.is_file() else sorted(path.rglob("*")))
+    return {str(file.relative_to(ROOT)): hashlib.sha1(file.read_bytes()).hexdigest()
+            for file in files if file.is_file() and "__pycache__" not in file.parts}
 
 
-def git_state():
-    # read-only git calls, so no index refresh is written
-    def git(*arguments):
-        result = subprocess.run(["git", "--no-optional-locks", *arguments], cwd=ROOT,
-                                capture_output=True, text=True)
-        return result.stdout.rstrip("\n") if result.returncode == 0 else ""
-
-    changed = git("status", "--porcelain", "--", *SOURCES)
-    return {"commit": git("rev-parse", "--short", "HEAD") or "unknown",
-            "changed": sorted({line[3:] for line in changed.splitlines()} - {"benches/crossings.py"})}
+def git(*arguments):
+    result = subprocess.run(["git", "--no-optional-locks", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CrossingsError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+    return result.stdout.strip()
 
 
-def record(name, **extra):
-    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-    with open(path(f"{WORK}/logs/{name}.json"), "w") as handle:
-        json.dump({"time": now, "sources": source_hashes(), **extra}, handle, indent=1)
+def command(bench, corner):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", f"{WORK}/{bench}.{corner}"]
 
 
-def run_all(workers):
-    # every run starts from no logs, so that nothing of an earlier circuit is reported
-    shutil.rmtree(path(f"{WORK}/logs"), ignore_errors=True)
-    os.makedirs(path(f"{WORK}/logs"))
-    record("start", workers=workers, **git_state())
-
-    jobs = [(bench, crossing.name) for bench in BENCHES for crossing in CROSSINGS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_one, bench, corner) for bench, corner in jobs]
-        for future in concurrent.futures.as_completed(futures):
-            bench, corner, code = future.result()
-            print(f"crossings: {bench} at {corner} exited {code}", flush=True)
-    record("end")
+def run(bench, corner):
+    with open(ROOT / WORK / f"{bench}.{corner}.log", "w") as log:
+        code = subprocess.run(command(bench, corner), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    print(f"crossings: {bench} at {corner} exited {code}", flush=True)
+    return code
 
 
-@dataclasses.dataclass
-class Run:
-    bench: str
-    corner: str
-    figures: dict
-    rows: dict
-    views: str
-    failure: str
-    other: list
-    cpu_s: float | None
-    code: str = ""
-    finished: str = ""
-    netlists: dict = dataclasses.field(default_factory=dict)
+def read_run(bench, corner, abouts):
+    """Rows of signoff's table with the names and values of its values file, and the netlists simulated."""
+    folder = ROOT / WORK / f"{bench}.{corner}"
+    table = (folder / "spec" / "table.md").read_text().strip().splitlines()
+    with open(folder / "spec" / "values.csv", newline="") as handle:
+        values = list(csv.DictReader(handle))
+    cells = (folder / "spec" / bench / corner / "cells.spice").read_text()
 
-
-def read_text(relative):
+    # the table names a row by its text, and lists the rows in the order of the values file
+    header = [cell.strip() for cell in table[0].strip("|").split("|")]
+    rows = [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|")))) for line in table[2:]]
+    if not rows or len(rows) != len(values) or any(row.get("Row") != abouts.get(value.get("row")) or
+                                                   row.get("Where") != value.get("where")
+                                                   for row, value in zip(rows, values)):
+        raise CrossingsError(f"{folder}/spec: table.md and values.csv do not hold the same rows")
     try:
-        with open(path(relative)) as handle:
-            return handle.read()
-    except FileNotFoundError:
-        return None
+        body = [[value["row"], value["where"], value["value"], value["unit"], row["Limit"], row["Status"]]
+                for row, value in zip(rows, values)]
+        view = " and ".join(sorted({value["netlist"] for value in values})) + " netlists"
+    except KeyError as error:
+        raise CrossingsError(f"{folder}/spec: table.md or values.csv has no column {error}") from None
+    view += "".join(f", with the {cell} extracted by {tool}"
+                    for cell, tool in re.findall(r"^\* (\w+), extracted by (\w+)", cells, re.MULTILINE))
+    return body, view
 
 
-def parse_run(bench, corner):
-    base = log_base(bench, corner)
-    stdout = read_text(base + ".stdout")
-    code = read_text(base + ".rc")
-    run = Run(bench, corner, {}, {}, "", "", [], None)
-    if stdout is None or code is None:
-        run.failure = f"no record of the run ({base}.stdout or .rc is missing)"
-        return run
-    run.code = code.strip()
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path(base + ".rc")), datetime.timezone.utc)
-    run.finished = stamp.strftime("%Y-%m-%d %H:%M")
-
-    bench_lines = []
-    for line in stdout.splitlines():
-        if not line.strip():
-            continue
-        match = BENCH_LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            bench_lines.append(match.group(3))
-            continue
-        match = ROW_LINE.match(line)
-        if match:
-            run.rows[match.group(1)] = (match.group(2), match.group(3))
-            continue
-        match = VIEW_LINE.match(line)
-        if match:
-            run.views = match.group(1)
-            continue
-        run.other.append(line)
-
-    if len(bench_lines) != 1:
-        run.failure = f"signoff printed {len(bench_lines)} result lines for {bench} at {corner}"
-    else:
-        items = bench_lines[0].split(", ")
-        matches = [FIGURE.match(item) for item in items]
-        if all(matches):
-            run.figures = {match.group(1): match.group(2) for match in matches}
-        else:
-            run.failure = bench_lines[0]
-
-    stderr = (read_text(base + ".stderr") or "").strip()
-    if stderr:
-        run.other.extend(stderr.splitlines())
-    if not run.failure and not run.figures:
-        run.failure = "no figure was printed"
-
-    # the cell netlists and the deck that signoff copied at the start of this run
-    folder = path(run_folder(bench, corner) + "/netlists")
-    if os.path.isdir(folder):
-        for name in sorted(os.listdir(folder)):
-            with open(os.path.join(folder, name), "rb") as handle:
-                run.netlists[f"{name.split('.')[0]} netlist"] = digest(handle.read())
-    deck = read_text(f"{run_folder(bench, corner)}/spec/{bench}/{corner}/run.sp")
-    if deck is not None:
-        # the lines above the cells are the corner's models and parameters, which signoff repeats further down
-        header, _, body = deck.partition(".include cells.spice\n")
-        corner_lines = set(header.splitlines())
-        kept = [line for line in body.splitlines() if line not in corner_lines]
-        run.netlists[f"{bench} deck"] = digest("\n".join(kept).encode())
-
-    # signoff names the cells that it took from the schematic; the cells file names those it extracted
-    cells = read_text(f"{run_folder(bench, corner)}/spec/{bench}/{corner}/cells.spice") or ""
-    extracted = [match.group(1) for match in EXTRACTED_LINE.finditer(cells)]
-    if extracted and run.views:
-        run.views += " with the extracted layout of " + ", ".join(extracted)
-
-    cpu = read_text(base + ".cpu")
-    if cpu:
-        fields = cpu.split()
-        try:
-            run.cpu_s = float(fields[-2]) + float(fields[-1])
-        except (IndexError, ValueError):
-            run.cpu_s = None
-    return run
-
-
-def digest(data):
-    return hashlib.sha1(data).hexdigest()[:8]
-
-
-def rows_by_figure(limits):
-    rows = {}
-    for row in limits.get("spec", []):
-        rows.setdefault(row["figure"], []).append(row)
-    return rows
-
-
-def list_table(headings, body, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+def list_table(headings, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [headings] + body:
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines
+    return lines + [""]
 
 
-def literal(text):
-    return f"``{text}``" if text else ""
-
-
-def provenance_lines(start, end):
-    if not start and not end:
-        return ["No record of the start or the end of the runs was found.", ""]
-    if not start:
-        lines = ["No record of the start of the runs was found."]
-    else:
-        changed = start["changed"]
-        lines = [f"The runs started at {start['time']} UTC on commit {start['commit']}"
-                 + (", with uncommitted changes in " + ", ".join(changed) + "." if changed else ".")]
-    if not end:
-        lines.append("No record of their end was found.")
-    elif start:
-        before, after = start["sources"], end["sources"]
-        moved = sorted(name for name in before.keys() | after.keys() if before.get(name) != after.get(name))
-        lines.append(f"They ended at {end['time']} UTC.")
-        if moved:
-            lines.append("These files changed while they ran, so a run may have used either version: "
-                         + ", ".join(moved) + ".")
-    lines.append("")
-    return lines
-
-
-def netlist_versions(runs):
-    """Cells and decks that signoff copied in more than one version, with the runs of each."""
-    versions = {}
-    for run in runs:
-        for part, version in run.netlists.items():
-            versions.setdefault(part, {}).setdefault(version, []).append(f"{run.bench} at {run.corner}")
-    return {part: found for part, found in sorted(versions.items()) if len(found) > 1}
-
-
-def version_lines(mixed):
-    lines = []
-    for part, found in mixed.items():
-        lines.extend([f"The runs did not all simulate the same {part}:", ""])
-        lines.extend(f"- version {version}: {', '.join(users)}" for version, users in found.items())
-        lines.append("")
-    return lines
-
-
-def verdict(run, row):
-    status, detail = run.rows[row["name"]]
-    detail = detail.removesuffix(f" at {run.corner}")
-    return f"{status}: {detail}"
-
-
-def judge_lines(run, figure_rows):
-    """Table lines of one run, and its misses as (row, text)."""
-    if run.failure:
-        return [[run.corner, "none", "", "", "run failed: " + literal(run.failure),
-                 run.views or "not reported"]], [({"name": "run"}, run.failure)]
-
-    body = []
-    misses = []
-    judged = set()
-    for figure, value in run.figures.items():
-        rows = figure_rows.get(f"{run.bench}.{figure}", [])
-        unit = next((row["unit"] for row in rows if "unit" in row), "")
-        verdicts = []
-        for row in rows:
-            judged.add(row["name"])
-            if row["name"] in run.rows:
-                verdicts.append(f"{row['name']}, {verdict(run, row)}")
-                if not run.rows[row["name"]][0].startswith("met"):
-                    misses.append((row, verdict(run, row)))
-            elif row.get("samples"):
-                verdicts.append(f"{row['name']}, left out by --samples 0")
-            else:
-                verdicts.append(f"{row['name']}, no verdict printed")
-                misses.append((row, "no verdict printed"))
-        body.append([run.corner, figure, value, unit, "; ".join(verdicts) or "no row", run.views])
-
-    # rows whose figure the bench did not print
-    for name in run.rows:
-        if name not in judged:
-            row = {"name": name}
-            body.append([run.corner, "none", "", "", f"{name}, {literal(verdict(run, row))}", run.views])
-            if not run.rows[name][0].startswith("met"):
-                misses.append((row, verdict(run, row)))
-
-    if run.code != "0" and not misses:
-        misses.append(({"name": "run"}, f"signoff exited {run.code} although every row was met"))
-    return body, misses
-
-
-def write_document(limits, runs):
-    figure_rows = rows_by_figure(limits)
-    rows_by_name = {row["name"]: row for row in limits.get("spec", [])}
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    mixed = netlist_versions(runs)
-    start = json.loads(read_text(f"{WORK}/logs/start.json") or "{}")
-    end = json.loads(read_text(f"{WORK}/logs/end.json") or "{}")
-    views = sorted({run.views for run in runs if run.views})
-
+def write_document(benches, params, start, end, results):
+    reference = ", ".join(f"{key} {value:g}" for key, value in params.items() if key != "vddd")
     lines = [
-        "Crossings",
-        "=========",
-        "",
-        "Generated by ``make crossings`` (benches/crossings.py) from the runs under "
-        f"{WORK}/. Every figure and verdict below is the one that signoff printed. "
-        + ("The views of the runs, as signoff reported them and with the extracted cells "
-           "that each run's cells file names, are: "
-           + "; ".join(f"{view.lower()}" for view in views) + "."
-           if views else "signoff reported no views, because no run completed."),
-        "",
-        "The locked corners pair slow transistors with cold, low supply and high-resistance passives, "
-        "and fast transistors with hot, high supply and low-resistance passives. The four corners below "
-        "cross those pairings. The shortest bench of each block is run once at each of them, "
-        f"outside CI and with no mismatch samples, in the configuration {CONFIG}. That file is "
-        "signoff/beitone.toml with its limits replaced by a copy of signoff/beitone.limits.toml "
-        "that has the four corners added.",
-        "",
-        *provenance_lines(start, end),
-        *version_lines(mixed),
-        "Corners",
-        "-------",
-        "",
+        ".. generated by make crossings (benches/crossings.py); do not edit", "",
+        "Crossings", "=========", "",
+        "The locked corners pair slow transistors with cold, low supply and high-resistance passives, and fast "
+        "transistors with hot, high supply and low-resistance passives. The four corners below cross those "
+        "pairings, and keep the locked corners' parameters "
+        f"({reference}, with vddd at vdd). The shortest bench of each block was run once at each crossing with "
+        f"``signoff sim {CONFIG} BENCH --corner CORNER --samples 0 -j 1``. That configuration is "
+        f"{MAIN_CONFIG} with the four corners added to a copy of its limits, and ``--samples 0`` leaves out the rows "
+        "that are judged over mismatch samples.", "",
+        f"The runs started at {start['time']} UTC on commit {start['commit']}"
+        + (", with uncommitted changes in the tree" if start["changed"] else ", with no uncommitted change")
+        + f", and ended at {end['time']} UTC. "
+        + ("These files changed while they ran: " + ", ".join(end["moved"]) + "."
+           if end["moved"] else "No source of the simulations changed while they ran."), "",
+        "Corners", "-------", "",
     ]
-    body = []
-    for crossing in CROSSINGS:
-        params = corners.get(crossing.name, {}).get("params", {})
-        body.append([crossing.name, crossing.process, f"{crossing.vdd:g} V", f"{crossing.temp:g} C",
-                     crossing.passives, ", ".join(f"{key} {value:g}" for key, value in params.items()),
-                     crossing.about])
-    lines.extend(list_table(["Corner", "Process", "vdd", "temp", "res, cap, hbt", "params", "Crossing"],
-                            body, [12, 7, 7, 7, 9, 30, 28]))
-    lines.extend(["", "Figures", "-------", ""])
-    lines.append("A value written as two numbers joined by two dots is the least and the greatest of a "
-                 "figure that the bench printed more than once in one run.")
-    lines.append("")
+    lines += list_table(["Corner", "Process", "vdd", "temp", "res, cap, hbt", "Crossing"],
+                        [[name, process, f"{vdd:g} V", f"{temp:g} C", passives, about]
+                         for name, process, vdd, temp, passives, about in CROSSINGS])
 
-    misses = []
-    for bench in BENCHES:
-        bench_runs = [run for run in runs if run.bench == bench]
-        lines.extend([bench, "~" * len(bench), ""])
-        lines.append(f"Each run is ``signoff sim {CONFIG} {bench} --corner CORNER --samples 0 -j 1``.")
+    lines += ["Rows", "----", "",
+              "Each row's value, limit and status are those that signoff wrote in the run's spec/values.csv and "
+              "spec/table.md.", ""]
+    for bench in benches:
+        lines += [bench, "~" * len(bench), ""]
+        body, notes = [], {}
+        for name, *_ in CROSSINGS:
+            rows, view, problems = results[bench, name]
+            body += rows
+            for note in ([view + "."] if view else []) + [f"the run failed. {problem}." for problem in problems]:
+                notes.setdefault(note, []).append(name)
+        if body:
+            lines += list_table(["Row", "Corner", "Value", "Unit", "Limit", "Status"], body)
+        for note, names in notes.items():
+            where = "every crossing" if len(names) == len(CROSSINGS) else " and ".join(
+                filter(None, [", ".join(names[:-1]), names[-1]]))
+            lines.append(f"At {where}, {note}")
         lines.append("")
-        body = []
-        for run in bench_runs:
-            run_body, run_misses = judge_lines(run, figure_rows)
-            body.extend(run_body)
-            misses.extend((run, row, text) for row, text in run_misses)
-        lines.extend(list_table(["Corner", "Figure", "Value", "Unit", "Row, verdict", "Views"],
-                                body, [11, 16, 14, 5, 38, 16]))
-        lines.append("")
-        notes = [(run.corner, line) for run in bench_runs for line in run.other]
-        if notes:
-            lines.extend(["Other lines that signoff printed:", ""])
-            lines.extend(f"- {corner}: {literal(line)}" for corner, line in notes)
-            lines.append("")
-
-    lines.extend(["Misses", "------", ""])
-    if misses:
-        lines.extend(["Runs that did not reach their figures, and rows that were not met:", ""])
-        for run, row, text in misses:
-            name = rows_by_name.get(row["name"], row)
-            what = "run failed" if row["name"] == "run" else row["name"]
-            stretch = ", a stretch row that gates nothing" if name.get("stretch") else ""
-            lines.append(f"- {run.bench} at {run.corner}, {what}{stretch}: {literal(text)}")
-    else:
-        lines.append("Every run printed its figures, and signoff found every row that judged them met.")
-    lines.append("")
-
-    lines.extend(["Runs", "----", ""])
-    workers = start.get("workers")
-    sharing = (f"Up to {workers} runs of the target shared the machine at a time, and other work may have run beside them."
-               if workers else "The record does not say how many runs shared the machine.")
-    lines.append("Exit status of each ``signoff sim``, and its user and system time with its ngspice "
-                 "and post-processing children, from ``/usr/bin/time``. " + sharing)
-    lines.append("")
-    body = [[run.bench, run.corner, run.code or "none", "" if run.cpu_s is None else f"{run.cpu_s:.0f}",
-             run.finished or "not run"] for run in runs]
-    lines.extend(list_table(["Bench", "Corner", "Exit status", "CPU s", "Finished (UTC)"],
-                            body, [16, 14, 10, 8, 18]))
-    lines.append("")
-
-    with open(path(DOCUMENT), "w") as handle:
-        handle.write("\n".join(lines))
-    failed = [miss for miss in misses if miss[1]["name"] == "run"]
-    gating = [miss for miss in misses
-              if miss[1]["name"] != "run" and not rows_by_name.get(miss[1]["name"], {}).get("stretch")]
-    return failed, gating, mixed
+    (ROOT / DOCUMENT).write_text("\n".join(lines))
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--report", action="store_true",
-                        help="rewrite the document from the runs already made")
-    parser.add_argument("--workers", type=int, default=WORKERS,
-                        help=f"simulations at once, one core each (default {WORKERS})")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=2, help="simulations at once, one core each (default 2)")
+    parser.add_argument("--benches", default=",".join(BENCHES),
+                        help=f"benches to run, with commas between them (default {','.join(BENCHES)})")
     options = parser.parse_args(arguments)
-    if options.workers < 1:
-        raise CrossingsError(f"--workers must be at least 1, not {options.workers}")
+    benches = options.benches.split(",")
+    if options.workers < 1 or not set(benches) <= set(BENCHES):
+        parser.error(f"--workers must be at least 1, and --benches must be taken from {', '.join(BENCHES)}")
 
-    if not options.report:
-        write_configuration()
-        run_all(options.workers)
-    if not os.path.exists(path(LIMITS)):
-        raise CrossingsError(f"{LIMITS} is missing; run without --report first")
+    params = write_configuration()
+    before = source_hashes()
+    start = {"time": now(), "commit": git("rev-parse", "--short", "HEAD"),
+             "changed": git("status", "--porcelain") != ""}
+    for bench in benches:
+        for name, *_ in CROSSINGS:
+            shutil.rmtree(ROOT / WORK / f"{bench}.{name}", ignore_errors=True)
 
-    limits = read_toml(LIMITS)
-    runs = [parse_run(bench, crossing.name) for bench in BENCHES for crossing in CROSSINGS]
-    failures, misses, mixed = write_document(limits, runs)
-    print(f"crossings: wrote {DOCUMENT}, {len(failures)} runs failed, {len(misses)} rows missed")
-    if mixed:
-        print(f"crossings: the runs simulated more than one version of {', '.join(mixed)}")
-    return 1 if failures or misses or mixed else 0
+    jobs = [(bench, name) for bench in benches for name, *_ in CROSSINGS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
+        codes = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+    after = source_hashes()
+    end = {"time": now(), "moved": sorted(name for name in before.keys() | after.keys()
+                                          if before.get(name) != after.get(name))}
+
+    specs = [row for path in (CONFIG, LIMITS) for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
+    abouts = {row["name"]: row.get("about", row["name"]) for row in specs}
+    results = {}
+    for job in jobs:
+        rows, view, problems = [], "", []
+        if codes[job] != 0:
+            log = (ROOT / WORK / f"{job[0]}.{job[1]}.log").read_text().strip().splitlines()
+            problems.append(f"signoff sim exited {codes[job]}, and its last line was ``{log[-1] if log else ''}``")
+        try:
+            rows, view = read_run(*job, abouts)
+        except (CrossingsError, OSError, IndexError, csv.Error) as error:
+            problems.append(str(error).rstrip("."))
+        for problem in problems:
+            print(f"crossings: {job[0]} at {job[1]}: {problem}", file=sys.stderr)
+        results[job] = rows, view, problems
+    write_document(benches, params, start, end, results)
+
+    failed = [job for job, (_, _, problems) in results.items() if problems]
+    print(f"crossings: wrote {DOCUMENT}, {len(failed)} of {len(jobs)} runs failed"
+          + (f", and {len(end['moved'])} source files changed while they ran" if end["moved"] else ""))
+    return 1 if failed or end["moved"] else 0
 
 
 if __name__ == "__main__":
