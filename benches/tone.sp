@@ -14,10 +14,10 @@ set num_threads=1
 set filetype=binary
 * a 0.125 ns step ceiling keeps the time grid the same in every period from the first one;
 * at 0.25 ns the grid still shifted until 2.45 us and moved THD of the last period by 4 dB.
-* the ring starts stepping near 0.67 us, and with the extracted core the one-period windows
-* ending at 1.45, 1.70, 1.95 and 2.20 us agree to 0.01 dB in THD at tt and ss_cold, so the
-* run ends at 1.7 us, one spare period after the first window that repeats
-tran 0.1n 1.7u 0 0.125n
+* the ring starts stepping near 0.33 us. with the extracted core the one-period windows ending
+* at 1.35, 1.60 and 1.85 us agree to 0.01 dB in THD at tt and ss_cold, while the one ending at
+* 1.10 us is still 0.05 dB off at ss_cold, so the run ends at 1.35 us
+tran 0.1n 1.35u 0 0.125n
 write tone.raw v(out)
 
 * supply current over the last period
@@ -26,9 +26,9 @@ let missing = 1e3
 let idd_vdda = missing
 let idd_refh = missing
 let idd_refl = missing
-meas tran idd_vdda avg i(vdda) from=1.2u to=1.7u
-meas tran idd_refh avg i(vrefh) from=1.2u to=1.7u
-meas tran idd_refl avg i(vrefl) from=1.2u to=1.7u
+meas tran idd_vdda avg i(vdda) from=0.85u to=1.35u
+meas tran idd_refh avg i(vrefh) from=0.85u to=1.35u
+meas tran idd_refl avg i(vrefl) from=0.85u to=1.35u
 let sourced_vdda = -idd_vdda
 let sourced_refh = -idd_refh * (-idd_refh gt 0)
 let sourced_refl = -idd_refl * (-idd_refl gt 0)

@@ -14,7 +14,7 @@ namespace {
 
 constexpr int steps_per_period = 30;
 constexpr int taps_per_array = 16;
-constexpr int hold_clocks = 32;
+constexpr int hold_clocks = 12;
 constexpr int synchroniser_clocks = 2;
 constexpr int gate_clocks = 1;
 constexpr int array_shifts[] = {0, 3, 5, 8};
