@@ -10,6 +10,21 @@ GRID_UM = 0.005
 BODY_OHM_PER_UM = 23.610
 HEADS_OHM = 6.375
 
+# wire in series with each segment between the read-out points of its two taps (straps, mids, head
+# stubs, via arrays and head contacts), in ohm. Taken from the rc extraction of the core as drawn with
+# these lengths (signoff extract, parasitics = "rc") and solved at dc: the drop between the two tap
+# nodes less the drops across the segment's two rppd, per ampere. Magic uses the typical values of the
+# kit's ihp-sg13g2-extract.tech (110 mohm/sq on metal 1, 88 on metals 2 and 3, 9 ohm a via cut, 15 ohm
+# a contact). The drawing before the compensation gave the same figures within 0.005 ohm.
+WIRE_OHM = {
+    1: 6.175, 2: 8.247, 3: 8.911, 4: 10.739, 5: 11.272, 6: 13.122, 7: 13.415, 8: 14.877,
+    9: 14.356, 10: 12.495, 11: 11.800, 12: 9.965, 13: 9.440, 14: 7.621, 15: 6.538,
+}
+
+# the extraction counts the head contacts, and the kit model then takes them off each head
+# (rqrc = 4.5 ohm um over w, with postsim set, in resistors_mod.lib), so they are no wire here
+HEAD_CONTACT_OHM = 4.5 / WIDTH_UM
+
 # local mismatch of rppd (smm_rsh in %um, smm_w and smm_l in um^1.5), from the kit's resistor library
 MISMATCH_RSH = 1.5
 MISMATCH_W = 0.01
@@ -31,9 +46,14 @@ def length_um(ohm):
     return round(raw / GRID_UM) * GRID_UM
 
 
-# every segment is two equal rppd in series, each with its own two heads
+def wire_ohm(j):
+    return WIRE_OHM[j] - 4 * HEAD_CONTACT_OHM
+
+
+# every segment is two equal rppd in series, each with its own two heads, and each half is
+# shortened by half the wire of its segment
 def half_length_um(j):
-    return length_um(segment_ohm(j) / 2)
+    return length_um((segment_ohm(j) - wire_ohm(j)) / 2)
 
 
 def end_length_um():
@@ -64,6 +84,7 @@ def tap_fraction(j):
 if __name__ == "__main__":
     for j in range(1, SEGMENTS + 1):
         half = half_length_um(j)
-        print(f"segment {j:2d}  {segment_ohm(j):8.2f} ohm  two halves of l = {half:.3f} um"
+        print(f"segment {j:2d}  {segment_ohm(j):8.2f} ohm  wire {wire_ohm(j):6.3f} ohm"
+              f"  two halves of l = {half:.3f} um"
               f"  sigma {segment_sigma_percent(j):.3f} %")
     print(f"end        {end_ohm():8.2f} ohm  l = {end_length_um():.3f} um")
