@@ -49,10 +49,10 @@ cadc out 0 2p
 set num_threads=1
 set filetype=binary
 
-* the ring starts near 0.24 us, so 1.4 us holds two whole periods of steady running.
+* the ring starts near 0.26 us, so 1.3 us holds two whole periods of steady running.
 * a 0.125 ns step ceiling resolves each switch's kick as the tone bench does; at 0.25 ns the
 * step areas of mismatch sample 1 put HD5 at out 3.5 dB away from the tone bench's own columns
-tran 0.1n 1.4u 0 0.125n
+tran 0.1n 1.3u 0 0.125n
 write core_steps.raw all
 .endc
 

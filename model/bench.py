@@ -10,22 +10,20 @@ if __package__:
     from . import behaviour, parameters
     from .measure.command import print_figures, run
     from .measure.rawfile import find_vector, read_raw
-    from .measure.spectrum import figures as tone_figures
+    from .measure.spectrum import DEFAULT_RELEASE, figures as tone_figures
     from .measure.steps import last_period
 else:
     sys.path.insert(0, str(FilePath(__file__).resolve().parents[1]))
     from model import behaviour, parameters
     from model.measure.command import print_figures, run
     from model.measure.rawfile import find_vector, read_raw
-    from model.measure.spectrum import figures as tone_figures
+    from model.measure.spectrum import DEFAULT_RELEASE, figures as tone_figures
     from model.measure.steps import last_period
 
 ROOT = FilePath(__file__).resolve().parents[1]
 STATES = ROOT / "benches" / "model_states.spice"
 STEPS_DECK = ROOT / "benches" / "core_steps.sp"
 TONE_DECK = ROOT / "benches" / "tone.sp"
-
-TONE_RELEASE_S = 100e-9
 
 # the ac sweep starts near dc and covers the harmonics up to the 32nd (64 MHz)
 AC_START_HZ = 10e3
@@ -234,7 +232,7 @@ def main(arguments):
     model = behaviour.figures(*parameters.read(folder / "parameters.json"))
 
     tone = read_raw(folder / "tone.raw")
-    circuit = tone_figures(find_vector(tone, "time"), find_vector(tone, "v(out)"), TONE_RELEASE_S)
+    circuit = tone_figures(find_vector(tone, "time"), find_vector(tone, "v(out)"), DEFAULT_RELEASE)
 
     print(f"model figures from model/behaviour.py with parameters of this corner and seed; "
           f"circuit figures from the whole circuit, {view(environment('SIGNOFF_NETLIST'))}; "

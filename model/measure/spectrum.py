@@ -18,7 +18,8 @@ HIGHEST_ORDER = 32
 POINTS = 4096
 
 SETTLED_BAND = 0.01
-DEFAULT_RELEASE = 100e-9
+# power-down release in benches/tone.sp
+DEFAULT_RELEASE = 20e-9
 
 
 class SpectrumError(ValueError):
