@@ -46,8 +46,9 @@ yield: build
 		--samples $(YIELD)/model_samples/spec/model/tt_sample_*/parameters.json \
 		--run "$(YIELD_RUN)" --record doc/yield.rst --plot doc/yield_hd3_hd5.png
 
-# the model bench at every corner, with the extracted core and with the schematic, outside ci;
-# the datasheet's table of views and its plots are committed
+# the model bench at every corner, with the extracted core and with the schematic, and the tone
+# bench with the core's wire resistance, outside ci; the datasheet's table of views and its plots
+# are committed
 VIEWS := build/views
 VIEWS_RUN = make views on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
@@ -55,6 +56,7 @@ VIEWS_RUN = make views on commit $(shell git rev-parse --short HEAD)$(shell git 
 views: build
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(VIEWS)/extracted
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --schematic --out $(VIEWS)/schematic
+	signoff sim signoff/beitone.toml tone --corner tt,ss_cold,ff_hot --samples 0 -j 3 -D core_parasitics=rc --out $(VIEWS)/wires
 	$(PYTHON) model/plot_views.py $(VIEWS) --run "$(VIEWS_RUN)" --table doc/views.rst --plot doc/thd_corners.png
 	$(PYTHON) model/measure/plot_tone.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/tone_tt.png doc/wakeup_tt.png \
 		"tone, tt, extracted core ($(VIEWS_RUN))"

@@ -12,11 +12,12 @@ vpd pd_source 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
 .control
 set num_threads=1
 set filetype=binary
-* a 0.125 ns step ceiling keeps the time grid the same in every period from the first one.
-* the ring starts stepping near 0.25 us, and out has settled to THD's last 0.05 dB by 0.52 us,
-* so the run ends one period later: the window ending at 1.02 us reads within 0.04 dB of those
-* ending at 1.27 and 1.52 us at tt, ss_cold and ff_hot (extracted core)
-tran 0.1n 1.02u 0 0.125n
+* a 0.2 ns step ceiling keeps the time grid the same in every period from the first one, as
+* 0.125 ns does within 0.03 dB of THD; at 0.25 and 0.33 ns the grid drifts and moves THD of one
+* period by up to 2.5 dB from the next. the ring starts stepping near 0.25 us, and out has settled
+* by 0.52 us, so the run ends one period later: the window ending at 1.02 us reads within 0.04 dB
+* of those ending at 1.27 and 1.52 us at tt, ss_cold and ff_hot (extracted core)
+tran 0.1n 1.02u 0 0.2n
 write tone.raw v(out)
 
 * supply current over the last period
