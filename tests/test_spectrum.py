@@ -284,7 +284,8 @@ def test_cli_in_signoff_dir(tmp_path):
     assert figures["hd2_dbc"] < -100
     assert figures["hd5_dbc"] < -100
     assert figures["spur_dbc"] < -100
-    assert figures["wakeup_us"] == pytest.approx(0.8, abs=0.005)
+    # the window ending at 0.9 us is the first that holds the cosine alone, and the default release is 20 ns
+    assert figures["wakeup_us"] == pytest.approx(0.88, abs=0.005)
 
 
 def test_cli_release_and_node_name(tmp_path):
