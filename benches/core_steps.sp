@@ -49,10 +49,10 @@ cadc out 0 2p
 set num_threads=1
 set filetype=binary
 
-* the ring starts near 0.26 us, so 1.3 us holds two whole periods of steady running.
+* the measure reads the ring's first period alone, 0.24 to 0.74 us, so the run ends about three clocks after it.
 * a 0.125 ns step ceiling resolves each switch's kick as the tone bench does; at 0.25 ns the
 * step areas of mismatch sample 1 put HD5 at out 3.5 dB away from the tone bench's own columns
-tran 0.1n 1.3u 0 0.125n
+tran 0.1n 0.8u 0 0.125n
 write core_steps.raw all
 .endc
 

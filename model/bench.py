@@ -11,14 +11,14 @@ if __package__:
     from .measure.command import print_figures, run
     from .measure.rawfile import find_vector, read_raw
     from .measure.spectrum import DEFAULT_RELEASE, figures as tone_figures
-    from .measure.steps import last_period
+    from .measure.steps import first_period, gate_vectors, tap_vectors
 else:
     sys.path.insert(0, str(FilePath(__file__).resolve().parents[1]))
     from model import behaviour, parameters
     from model.measure.command import print_figures, run
     from model.measure.rawfile import find_vector, read_raw
     from model.measure.spectrum import DEFAULT_RELEASE, figures as tone_figures
-    from model.measure.steps import last_period
+    from model.measure.steps import first_period, gate_vectors, tap_vectors
 
 ROOT = FilePath(__file__).resolve().parents[1]
 STATES = ROOT / "benches" / "model_states.spice"
@@ -34,6 +34,7 @@ NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e9
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+GATE = re.compile(r"v\(xcore\.xarray(\d+)\.xgate(\d+)\.gate\)")
 
 
 class BenchError(ValueError):
@@ -79,6 +80,15 @@ def assemble(deck, body_lines=()):
     text += [line.replace("$ROOT", str(ROOT)) for line in rest if line.strip().lower() != ".end"]
     text += list(body_lines) + [".end"]
     return "\n".join(text) + "\n"
+
+
+def steps_deck(netlist):
+    # ngspice drops a .save of a node that does not exist without a word, and an extracted core
+    # has flat gate nets, so the saved names follow the view
+    text = assemble(STEPS_DECK)
+    if view(netlist) == "extracted core":
+        text = GATE.sub(r"v(xcore.xarray\1_xgate\2_gate)", text)
+    return text
 
 
 def simulate(decks, folder):
@@ -183,7 +193,7 @@ def dynamic_parameters(folder, weights):
 def step_records(folder):
     vectors = read_raw(folder / "core_steps.raw")
     t = find_vector(vectors, "time")
-    edges = last_period(t, find_vector(vectors, "v(clk)"))[-behaviour.STEPS - 1:]
+    edges = first_period(t, find_vector(vectors, "v(clk)"), gate_vectors(vectors, 0), tap_vectors(vectors))
     records = []
     for a in range(4):
         column = parameters.step_areas(t, find_vector(vectors, f"v(col{a})"), edges)
@@ -214,7 +224,8 @@ def main(arguments):
     vddd = float(environment("SIGNOFF_VDDD"))
 
     # the three runs share no result, so they run side by side, one thread each
-    simulate({"states": assemble(STATES, states_control(vddd)), "core_steps": assemble(STEPS_DECK),
+    simulate({"states": assemble(STATES, states_control(vddd)),
+              "core_steps": steps_deck(environment("SIGNOFF_NETLIST")),
               "tone": assemble(TONE_DECK)}, folder)
 
     taps, columns, buffers, weights = static_parameters(read_states(folder))

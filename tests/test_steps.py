@@ -15,7 +15,7 @@ from model.measure.steps import (
     clock_edges,
     comb_thd,
     figures,
-    last_period,
+    first_period,
     step_delays,
     turn_on_delays,
 )
@@ -27,11 +27,15 @@ RAMP = 100e-12
 LATTICE = 5e-12
 SHIFTS = (0, 3, 5, 8)
 VDD = 1.2
-EDGES = 64
+STEPS = 30
 
-# the last period runs from edge 33 to edge 63: 61 edges are kept, edges 3 to 63
-LAST = range(33, 63)
-EARLIER = 20
+# no switch conducts before edge 2, the hold on state 0 ends at edge 5, the first period closes at
+# edge 35 and the ring runs on to the end of the record
+ENABLE = 2
+RELEASE = 5
+EDGES = 40
+FIRST = range(RELEASE, RELEASE + STEPS)
+LATER = RELEASE + STEPS
 
 
 def on_lattice(time):
@@ -64,33 +68,34 @@ class Record:
     """A run of the core with piecewise-linear waveforms whose corners all lie on the time grid,
     so every crossing that the measure interpolates has an exact answer."""
 
-    def __init__(self, hd2_dbc=None):
+    def __init__(self, hd2_dbc=None, release=RELEASE):
         self.levels = tap_levels(hd2_dbc)
+        self.release = release
         self.off = {}
         self.on = {}
         self.delay = {}
-        self.scale = {}
+        self.hold_offset = {}
 
     def timing(self, array, edge):
         return (self.off.get((array, edge), 0.4e-9), self.on.get((array, edge), 0.9e-9),
                 self.delay.get((array, edge), 1.2e-9))
 
-    def level(self, array, state, edge):
-        return self.scale.get(edge, 1.0) * self.levels[tap_of(state + SHIFTS[array])]
+    def tap(self, array, edge):
+        return tap_of(max(edge - self.release, 0) + SHIFTS[array])
+
+    def level(self, array, edge):
+        return self.levels[self.tap(array, edge)]
 
     def expected_turn_on(self, array, edge):
         _, on, _ = self.timing(array, edge)
         start = edge_times()[edge]
-        incoming = self.levels[tap_of(edge + 1 + SHIFTS[array])]
-        return on_lattice(start + on) + RAMP * (incoming + CONDUCTION_V) / VDD - start
+        return on_lattice(start + on) + RAMP * (self.level(array, edge + 1) + CONDUCTION_V) / VDD - start
 
     def expected_gap(self, array, edge):
         off, on, _ = self.timing(array, edge)
         start = edge_times()[edge]
-        outgoing = self.levels[tap_of(edge + SHIFTS[array])]
-        incoming = self.levels[tap_of(edge + 1 + SHIFTS[array])]
-        leaves = on_lattice(start + off) + RAMP * (1 - (outgoing + CONDUCTION_V) / VDD)
-        enters = on_lattice(start + on) + RAMP * (incoming + CONDUCTION_V) / VDD
+        leaves = on_lattice(start + off) + RAMP * (1 - (self.level(array, edge) + CONDUCTION_V) / VDD)
+        enters = on_lattice(start + on) + RAMP * (self.level(array, edge + 1) + CONDUCTION_V) / VDD
         return enters - leaves
 
     def vectors(self):
@@ -108,16 +113,18 @@ class Record:
             knots[f"v(xcore.tap{j})"] = [(0.0, self.levels[j])]
 
         for a in range(4):
-            gates = {j: [(0.0, VDD if tap_of(SHIFTS[a]) == j else 0.0)] for j in range(16)}
-            column = [(0.0, self.level(a, 0, 0))]
-            for n, edge in enumerate(edges):
+            gates = {j: [(0.0, 0.0)] for j in range(16)}
+            enable = on_lattice(edges[ENABLE - 1] + 0.9e-9)
+            gates[self.tap(a, 0)] += [(enable, 0.0), (enable + RAMP, VDD)]
+            held = self.level(a, 0) + self.hold_offset.get(a, 0.0)
+            column = [(0.0, held)]
+            for n in range(self.release, EDGES):
                 off, on, delay = self.timing(a, n)
-                outgoing, incoming = tap_of(n + SHIFTS[a]), tap_of(n + 1 + SHIFTS[a])
-                leave, enter = on_lattice(edge + off), on_lattice(edge + on)
-                gates[outgoing] += [(leave, VDD), (leave + RAMP, 0.0)]
-                gates[incoming] += [(enter, 0.0), (enter + RAMP, VDD)]
-                middle = on_lattice(edge + delay)
-                column += [(middle - RAMP / 2, self.level(a, n, n)), (middle + RAMP / 2, self.level(a, n + 1, n + 1))]
+                leave, enter = on_lattice(edges[n] + off), on_lattice(edges[n] + on)
+                gates[self.tap(a, n)] += [(leave, VDD), (leave + RAMP, 0.0)]
+                gates[self.tap(a, n + 1)] += [(enter, 0.0), (enter + RAMP, VDD)]
+                middle = on_lattice(edges[n] + delay)
+                column += [(middle - RAMP / 2, column[-1][1]), (middle + RAMP / 2, self.level(a, n + 1))]
             for j in range(16):
                 knots[f"v(xcore.xarray{a}.xgate{j}.gate)"] = sorted(gates[j])
             knots[f"v(col{a})"] = column
@@ -144,21 +151,12 @@ def comb_ratio():
     return gain(2) / gain(1)
 
 
-# clock
+# clock and period
 
 def test_edges_are_rising_half_swing_crossings():
     vectors = Record().vectors()
     edges = clock_edges(vectors["time"], vectors["v(clk)"])
-
     np.testing.assert_allclose(edges, edge_times(), rtol=0, atol=1e-15)
-    assert last_period(vectors["time"], vectors["v(clk)"])[0] == pytest.approx(edge_times()[3], abs=1e-15)
-
-
-def test_too_few_edges_raise():
-    vectors = Record().vectors()
-    keep = vectors["time"] < edge_times()[59]
-    with pytest.raises(StepsError):
-        last_period(vectors["time"][keep], vectors["v(clk)"][keep])
 
 
 def test_flat_clock_raises():
@@ -167,34 +165,107 @@ def test_flat_clock_raises():
         clock_edges(vectors["time"], np.full_like(vectors["time"], 0.6))
 
 
+def period_of(vectors):
+    t, gates, taps = array_signals(vectors, 0)
+    return first_period(t, vectors["v(clk)"], gates, taps)
+
+
+@pytest.mark.parametrize("release", [RELEASE, 8])
+def test_period_starts_at_the_edge_that_ends_the_hold(release):
+    edges = period_of(Record(release=release).vectors())
+    np.testing.assert_allclose(edges, edge_times()[release:release + STEPS + 1], rtol=0, atol=1e-15)
+
+
+def test_record_cut_before_the_period_closes_raises():
+    vectors = Record().vectors()
+    closing = edge_times()[RELEASE + STEPS]
+    for end, closes in ((closing - 10e-12, False), (closing + 0.2e-9, True)):
+        keep = vectors["time"] < end
+        cut = {name: vector[keep] for name, vector in vectors.items()}
+        if closes:
+            assert period_of(cut)[-1] == pytest.approx(closing, abs=1e-15)
+        else:
+            with pytest.raises(StepsError, match="before the ring's first period closes"):
+                period_of(cut)
+
+
+def test_record_without_a_switch_over_raises():
+    with pytest.raises(StepsError, match="never leaves its hold"):
+        period_of(Record(release=EDGES).vectors())
+
+
+def test_record_without_a_conducting_switch_raises():
+    vectors = Record().vectors()
+    for j in range(16):
+        vectors[f"v(xcore.xarray0.xgate{j}.gate)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(StepsError, match="no switch"):
+        period_of(vectors)
+
+
+def second_switch_in_hold(record):
+    vectors = record.vectors()
+    held = vectors["time"] < edge_times()[RELEASE - 1]
+    vectors["v(xcore.xarray0.xgate7.gate)"][held] = VDD
+    return vectors
+
+
+def late_turn_off(record):
+    record.off[(0, RELEASE)] = 17.0e-9
+    return record.vectors()
+
+
+@pytest.mark.parametrize("ambiguous", [second_switch_in_hold, late_turn_off], ids=["in the hold", "after it"])
+def test_ambiguous_ring_state_raises(ambiguous):
+    with pytest.raises(StepsError, match="ambiguous"):
+        period_of(ambiguous(Record()))
+
+
+def test_each_measure_takes_one_period():
+    vectors = Record().vectors()
+    t, gates, taps = array_signals(vectors, 1)
+    edges = clock_edges(t, vectors["v(clk)"])
+    columns = [vectors[f"v(col{a})"] for a in range(4)]
+    for wrong in (edges[RELEASE:RELEASE + STEPS], edges[RELEASE:RELEASE + STEPS + 2]):
+        for measure in (lambda: comb_thd(t, columns, wrong), lambda: break_gaps(t, gates, taps, wrong),
+                        lambda: turn_on_delays(t, gates, taps, wrong), lambda: step_delays(t, columns[1], wrong)):
+            with pytest.raises(StepsError, match="one period"):
+                measure()
+
+
 # comb thd
+
+def comb_swing(record):
+    return np.ptp([sum(record.level(a, n) for a in range(4)) / 4 for n in FIRST])
+
 
 def test_comb_thd_of_known_second_harmonic():
     vectors = Record(hd2_dbc=-50.0).vectors()
     t = vectors["time"]
-    edges = last_period(t, vectors["v(clk)"])
     columns = [vectors[f"v(col{a})"] for a in range(4)]
 
     assert 20 * math.log10(comb_ratio()) == pytest.approx(-6.18, abs=0.01)
-    assert comb_thd(t, columns, edges) == pytest.approx(-56.18, abs=0.01)
+    assert comb_thd(t, columns, period_of(vectors)) == pytest.approx(-56.18, abs=0.01)
 
 
 def test_comb_thd_of_pure_cosine_is_far_down():
     vectors = Record().vectors()
     t = vectors["time"]
-    edges = last_period(t, vectors["v(clk)"])
-    assert comb_thd(t, [vectors[f"v(col{a})"] for a in range(4)], edges) < -200
+    assert comb_thd(t, [vectors[f"v(col{a})"] for a in range(4)], period_of(vectors)) < -200
 
 
-def test_comb_thd_needs_steady_running():
-    record = Record(hd2_dbc=-50.0)
-    for edge in range(EDGES):
-        if edge < 33:
-            record.scale[edge] = 0.98
+@pytest.mark.parametrize("drift", [0.7e-3, -0.7e-3, 1.4e-3, -1.4e-3])
+def test_comb_thd_needs_the_hold_level_again(drift):
+    # one column of four held off its level moves the comb sum by a quarter of the offset
+    record = Record()
+    record.hold_offset[2] = 4 * drift * comb_swing(record)
     vectors = record.vectors()
     t = vectors["time"]
-    with pytest.raises(StepsError):
-        comb_thd(t, [vectors[f"v(col{a})"] for a in range(4)], last_period(t, vectors["v(clk)"]))
+    columns = [vectors[f"v(col{a})"] for a in range(4)]
+    if abs(drift) < 1e-3:
+        assert comb_thd(t, columns, period_of(vectors)) < -200
+    else:
+        with pytest.raises(StepsError, match="steady"):
+            comb_thd(t, columns, period_of(vectors))
 
 
 # break before make
@@ -203,20 +274,20 @@ def test_gaps_of_one_array():
     record = Record()
     vectors = record.vectors()
     t, gates, taps = array_signals(vectors, 2)
-    gaps = break_gaps(t, gates, taps, last_period(t, vectors["v(clk)"]))
+    gaps = break_gaps(t, gates, taps, period_of(vectors))
 
-    expected = [record.expected_gap(2, n) for n in LAST]
+    expected = [record.expected_gap(2, n) for n in FIRST]
     np.testing.assert_allclose(gaps, expected, rtol=0, atol=1e-15)
 
     # 0.5 ns between the ramps, less the parts of the ramps above the threshold
     assert min(expected) == pytest.approx(0.5e-9 - RAMP * (1 - 2 * (0.166 + CONDUCTION_V) / VDD), abs=3e-12)
 
 
-@pytest.mark.parametrize("array, edge", [(0, 34), (3, 61)])
+@pytest.mark.parametrize("array, edge", [(0, RELEASE), (3, RELEASE + STEPS - 1)])
 def test_break_takes_least_gap(array, edge):
     record = Record()
     record.on[(array, edge)] = 0.6e-9
-    record.on[(3 - array, EARLIER)] = 0.45e-9
+    record.on[(3 - array, LATER)] = 0.45e-9
     result = figures(record.vectors())
 
     assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(array, edge), abs=1e-6)
@@ -226,16 +297,16 @@ def test_break_takes_least_gap(array, edge):
 
 def test_overlap_reads_negative():
     record = Record()
-    record.on[(1, 40)] = 0.2e-9
+    record.on[(1, RELEASE + 10)] = 0.2e-9
     result = figures(record.vectors())
 
     assert result["break_ns"] < 0
-    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(1, 40), abs=1e-6)
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(1, RELEASE + 10), abs=1e-6)
 
 
 def test_two_conducting_switches_raise():
     record = Record()
-    record.off[(1, 45)] = 17.0e-9
+    record.off[(1, RELEASE + 15)] = 17.0e-9
     with pytest.raises(StepsError):
         figures(record.vectors())
 
@@ -245,12 +316,11 @@ def test_two_conducting_switches_raise():
 def test_delays_from_clock_edge():
     record = Record()
     for n in range(EDGES):
-        record.delay[(0, n)] = (1.0e-9 + 0.02e-9 * tap_of(n + 1))
+        record.delay[(0, n)] = 1.0e-9 + 0.02e-9 * record.tap(0, n + 1)
     vectors = record.vectors()
-    t = vectors["time"]
-    delays = step_delays(t, vectors["v(col0)"], last_period(t, vectors["v(clk)"]))
+    delays = step_delays(vectors["time"], vectors["v(col0)"], period_of(vectors))
 
-    expected = [on_lattice(edge_times()[n] + 1.0e-9 + 0.02e-9 * tap_of(n + 1)) - edge_times()[n] for n in LAST]
+    expected = [on_lattice(edge_times()[n] + 1.0e-9 + 0.02e-9 * record.tap(0, n + 1)) - edge_times()[n] for n in FIRST]
     np.testing.assert_allclose(delays, expected, rtol=0, atol=1e-15)
     assert max(delays) - min(delays) == pytest.approx(0.3e-9, abs=6e-12)
 
@@ -260,17 +330,16 @@ def test_last_crossing_counts():
     vectors = record.vectors()
     t = vectors["time"]
     column = vectors["v(col1)"].copy()
-    edges = last_period(t, vectors["v(clk)"])
+    edges = period_of(vectors)
 
     # a kick across mid-step ahead of the real step leaves the delay unchanged
-    n = 33
-    before, after = np.interp([edges[30], edges[31]], t, column)
-    kick = (t > edges[30] + 0.45e-9) & (t < edges[30] + 0.55e-9)
+    before, after = np.interp([edges[0], edges[1]], t, column)
+    kick = (t > edges[0] + 0.45e-9) & (t < edges[0] + 0.55e-9)
     assert kick.any() and after > before
     column[kick] = after + 0.5 * (after - before)
     delays = step_delays(t, column, edges)
 
-    assert delays[0] == pytest.approx(on_lattice(edge_times()[n] + 1.2e-9) - edge_times()[n], abs=1e-15)
+    assert delays[0] == pytest.approx(on_lattice(edge_times()[RELEASE] + 1.2e-9) - edge_times()[RELEASE], abs=1e-15)
 
 
 @pytest.mark.parametrize("worst", [0, 3])
@@ -279,7 +348,7 @@ def test_spread_takes_worst_column(worst):
     for n in range(EDGES):
         for a in range(4):
             slope = 0.03e-9 if a == worst else 0.01e-9
-            record.delay[(a, n)] = 1.0e-9 + slope * tap_of(n + 1 + SHIFTS[a])
+            record.delay[(a, n)] = 1.0e-9 + slope * record.tap(a, n + 1)
     result = figures(record.vectors())
 
     assert result["step_spread_ns"] == pytest.approx(0.45, abs=0.006)
@@ -287,39 +356,36 @@ def test_spread_takes_worst_column(worst):
 
 def test_turn_on_delays_from_clock_edge():
     record = Record()
-    record.on[(1, 40)] = 1.3e-9
-    record.on[(1, 52)] = 0.7e-9
+    late, early = RELEASE + 7, RELEASE + 19
+    record.on[(1, late)] = 1.3e-9
+    record.on[(1, early)] = 0.7e-9
     vectors = record.vectors()
     t, gates, taps = array_signals(vectors, 1)
-    delays = turn_on_delays(t, gates, taps, last_period(t, vectors["v(clk)"]))
+    delays = turn_on_delays(t, gates, taps, period_of(vectors))
 
-    expected = [record.expected_turn_on(1, n) for n in LAST]
+    expected = [record.expected_turn_on(1, n) for n in FIRST]
     np.testing.assert_allclose(delays, expected, rtol=0, atol=1e-15)
 
     # the turn-on instant rides up the ramp with the incoming tap, 0.1 ns over the whole swing
-    assert max(delays) - min(delays) == pytest.approx(0.6e-9 + RAMP * (expected_tap_difference(1, 40, 52)) / VDD, abs=1e-15)
-
-
-def expected_tap_difference(array, late, early):
-    levels = tap_levels()
-    return levels[tap_of(late + 1 + SHIFTS[array])] - levels[tap_of(early + 1 + SHIFTS[array])]
+    rise = record.level(1, late + 1) - record.level(1, early + 1)
+    assert max(delays) - min(delays) == pytest.approx(0.6e-9 + RAMP * rise / VDD, abs=1e-15)
 
 
 @pytest.mark.parametrize("worst", [0, 3])
 def test_switch_spread_takes_worst_column(worst):
     record = Record()
-    record.on[(worst, 45)] = 1.4e-9
-    record.on[(3 - worst, 46)] = 1.1e-9
+    record.on[(worst, RELEASE + 12)] = 1.4e-9
+    record.on[(3 - worst, RELEASE + 13)] = 1.1e-9
     result = figures(record.vectors())
 
-    delays = [record.expected_turn_on(worst, n) for n in LAST]
+    delays = [record.expected_turn_on(worst, n) for n in FIRST]
     assert result["switch_spread_ns"] == pytest.approx(1e9 * (max(delays) - min(delays)), abs=1e-6)
     assert 0.5 < result["switch_spread_ns"] < 0.6
 
 
 def test_extracted_gate_names_are_read():
     record = Record()
-    record.on[(2, 50)] = 0.7e-9
+    record.on[(2, RELEASE + 17)] = 0.7e-9
     vectors = record.vectors()
     schematic = figures(vectors)
     extracted = {name.replace(".xgate", "_xgate").replace(".gate)", "_gate)"): value
@@ -332,7 +398,7 @@ def test_a_column_that_does_not_step_raises():
     vectors = Record().vectors()
     t = vectors["time"]
     with pytest.raises(StepsError):
-        step_delays(t, np.full_like(t, 0.2), last_period(t, vectors["v(clk)"]))
+        step_delays(t, np.full_like(t, 0.2), period_of(vectors))
 
 
 def test_missing_gate_raises():
@@ -340,6 +406,46 @@ def test_missing_gate_raises():
     del vectors["v(xcore.xarray2.xgate7.gate)"]
     with pytest.raises(RawFileError):
         figures(vectors)
+
+
+# model bench
+
+def test_model_bench_takes_the_same_period(tmp_path):
+    from model import bench
+
+    record = Record()
+    for n in range(EDGES):
+        record.delay[(3, n)] = 1.0e-9 + 0.02e-9 * record.tap(3, n + 1)
+    vectors = record.vectors()
+    for a in range(4):
+        vectors[f"v(buf{a})"] = vectors[f"v(col{a})"] + 0.01
+    write_raw(tmp_path / "core_steps.raw", vectors)
+    records = bench.step_records(tmp_path)
+
+    # each step's area is its jump times the time from its edge to mid-ramp
+    for a, ((levels, areas), (outputs, output_areas)) in enumerate(records):
+        expected = [record.level(a, n + 1) for n in FIRST]
+        held = [record.level(a, n) for n in FIRST]
+        lag = [on_lattice(edge_times()[n] + record.timing(a, n)[2]) - edge_times()[n] for n in FIRST]
+        np.testing.assert_allclose(levels, expected, rtol=0, atol=1e-15)
+        np.testing.assert_allclose(outputs, np.array(expected) + 0.01, rtol=0, atol=1e-12)
+        np.testing.assert_allclose(areas, (np.array(held) - expected) * lag, rtol=1e-9, atol=1e-24)
+        np.testing.assert_allclose(output_areas, areas, rtol=1e-6, atol=1e-21)
+
+
+def test_model_bench_saves_the_gates_of_an_extracted_core(tmp_path, monkeypatch):
+    from model import bench
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    for netlist, names in (("* extracted by Magic\n", ("v(xcore.xarray3_xgate15_gate)", "xgate15.gate")),
+                           ("* schematic\n", ("v(xcore.xarray3.xgate15.gate)", "xgate15_gate"))):
+        path = tmp_path / "cells.spice"
+        path.write_text(netlist)
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+        text = bench.steps_deck(path)
+        saved, absent = names
+        assert saved in text and absent not in text
+        assert text.count("xgate") == 64
 
 
 # command line
@@ -365,7 +471,7 @@ def run(arguments=(), **environment):
 
 def test_cli_in_signoff_dir(tmp_path):
     record = Record(hd2_dbc=-50.0)
-    record.on[(2, 50)] = 0.7e-9
+    record.on[(2, RELEASE + 17)] = 0.7e-9
     write_raw(tmp_path / "core_steps.raw", record.vectors())
     result = run(SIGNOFF_DIR=str(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -378,9 +484,9 @@ def test_cli_in_signoff_dir(tmp_path):
 
     assert list(figures_printed) == ["comb_thd_dbc", "break_ns", "step_spread_ns", "switch_spread_ns"]
     assert figures_printed["comb_thd_dbc"] == pytest.approx(-56.18, abs=0.01)
-    assert figures_printed["break_ns"] == pytest.approx(1e9 * record.expected_gap(2, 50), abs=1e-4)
+    assert figures_printed["break_ns"] == pytest.approx(1e9 * record.expected_gap(2, RELEASE + 17), abs=1e-4)
     assert figures_printed["step_spread_ns"] == pytest.approx(0.0, abs=1e-4)
-    delays = [record.expected_turn_on(2, n) for n in LAST]
+    delays = [record.expected_turn_on(2, n) for n in FIRST]
     assert figures_printed["switch_spread_ns"] == pytest.approx(1e9 * (max(delays) - min(delays)), abs=1e-4)
 
 

@@ -17,8 +17,9 @@ ARRAYS = 4
 # at tt and ss_cold far less, so a gap measured at this level is the least at every corner
 CONDUCTION_V = 0.3
 
-# a column in steady running repeats itself from one period to the next
-REPEAT_FRACTION = 0.01
+# a comb sum that drifts by this share of its swing over the period reads as a ramp whose
+# 2nd harmonic lies 70 dB under the fundamental
+REPEAT_FRACTION = 0.001
 
 
 class StepsError(ValueError):
@@ -42,15 +43,45 @@ def clock_edges(t, clock):
     return _crossings(t, clock, (low + high) / 2, rising=True)
 
 
-def last_period(t, clock):
-    edges = clock_edges(t, clock)
-    if edges.size < 2 * STEPS + 1:
-        raise StepsError(f"{edges.size} clock edges, {2 * STEPS + 1} needed for two whole periods")
-    return edges[-2 * STEPS - 1:]
-
-
 def _at(t, v, times):
     return np.interp(times, t, v)
+
+
+def _conducting(t, gates, taps, times):
+    return np.array([_at(t, gate - taps[j], times) >= CONDUCTION_V for j, gate in enumerate(gates)])
+
+
+def first_period(t, clock, gates, taps):
+    edges = clock_edges(t, clock)
+    on = _conducting(t, gates, taps, edges)
+    count = on.sum(axis=0)
+    conducting = np.flatnonzero(count)
+    if conducting.size == 0:
+        raise StepsError("no switch of array 0 conducts at any clock edge")
+
+    tap = np.argmax(on, axis=0)
+    hold_end = None
+    for i in range(conducting[0], edges.size):
+        if count[i] != 1:
+            raise StepsError(f"{count[i]} switches of array 0 conduct at {edges[i]:.4g} s, "
+                             "so the ring state is ambiguous")
+        if i > conducting[0] and tap[i] != tap[i - 1]:
+            hold_end = i - 1
+            break
+    if hold_end is None:
+        raise StepsError(f"array 0 stays on tap {tap[conducting[0]]} to the end of the record, "
+                         "so the ring never leaves its hold")
+
+    period = edges[hold_end:hold_end + STEPS + 1]
+    if period.size < STEPS + 1:
+        raise StepsError(f"the record ends {STEPS + 1 - period.size} clock edges before the ring's first "
+                         f"period closes (hold ends at {edges[hold_end]:.4g} s)")
+    return period
+
+
+def _check_period(edges):
+    if np.shape(edges) != (STEPS + 1,):
+        raise StepsError(f"{np.size(edges)} clock edges, one period of {STEPS + 1} expected")
 
 
 def comb_amplitudes(samples):
@@ -63,26 +94,22 @@ def comb_amplitudes(samples):
     return amplitudes
 
 
-def _check_repeats(previous, last):
-    swing = np.max(last) - np.min(last)
+def _check_steady(hold, period):
+    swing = np.max(period) - np.min(period)
     if not swing > 0:
         raise StepsError("the comb sum does not step")
-    drift = np.max(np.abs(last - previous))
+    drift = abs(period[-1] - hold)
     if drift > REPEAT_FRACTION * swing:
-        raise StepsError(f"the comb sum moved by {1e3 * drift:.3f} mV between the last two periods, "
-                         "so the run is not in steady state")
+        raise StepsError(f"the comb sum ends the ring's first period {1e3 * drift:.3f} mV away from its level "
+                         "at the end of the hold, so the run is not in steady state")
 
 
 def comb_thd(t, columns, edges):
+    _check_period(edges)
     total = sum(columns) / len(columns)
     samples = _at(t, total, edges)
-    previous, last = samples[1:STEPS + 1], samples[STEPS + 1:]
-    _check_repeats(previous, last)
-    return thd_dbc(comb_amplitudes(last))
-
-
-def _conducting(t, gates, taps, times):
-    return np.array([_at(t, gate - taps[j], times) >= CONDUCTION_V for j, gate in enumerate(gates)])
+    _check_steady(samples[0], samples[1:])
+    return thd_dbc(comb_amplitudes(samples[1:]))
 
 
 def _first_crossing(t, v, start, stop, rising):
@@ -98,6 +125,7 @@ def _first_crossing(t, v, start, stop, rising):
 
 def _switch_overs(t, gates, taps, edges):
     # one array: gates[j] is the nmos gate of tap j; edges[i] to edges[i + 1] is one step
+    _check_period(edges)
     on = _conducting(t, gates, taps, edges)
     for i, count in enumerate(on.sum(axis=0)):
         if count != 1:
@@ -105,7 +133,7 @@ def _switch_overs(t, gates, taps, edges):
     tap = np.argmax(on, axis=0)
 
     gaps = []
-    for i in range(len(edges) - STEPS - 1, len(edges) - 1):
+    for i in range(STEPS):
         outgoing, incoming = tap[i], tap[i + 1]
         if outgoing == incoming:
             raise StepsError(f"the column stays on tap {outgoing} at the edge at {edges[i]:.4g} s")
@@ -128,9 +156,10 @@ def turn_on_delays(t, gates, taps, edges):
 
 
 def step_delays(t, column, edges):
+    _check_period(edges)
     levels = _at(t, column, edges)
     delays = []
-    for i in range(len(edges) - STEPS - 1, len(edges) - 1):
+    for i in range(STEPS):
         if levels[i + 1] == levels[i]:
             raise StepsError(f"the column does not step at the edge at {edges[i]:.4g} s")
         inside = np.flatnonzero((t > edges[i]) & (t < edges[i + 1]))
@@ -148,21 +177,29 @@ def step_delays(t, column, edges):
     return np.array(delays)
 
 
+def gate_vectors(vectors, array):
+    # an extracted core names the gate net xarray0_xgate5_gate
+    return [find_vector(vectors, f"v(xcore.xarray{array}.xgate{j}.gate)", f"v(xcore.xarray{array}_xgate{j}_gate)")
+            for j in range(TAPS)]
+
+
+def tap_vectors(vectors):
+    return [find_vector(vectors, f"v(xcore.tap{j})") for j in range(TAPS)]
+
+
 def figures(vectors):
     t = find_vector(vectors, "time")
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise StepsError("time is not increasing")
-    edges = last_period(t, find_vector(vectors, "v(clk)"))
     columns = [find_vector(vectors, f"v(col{a})") for a in range(ARRAYS)]
-    taps = [find_vector(vectors, f"v(xcore.tap{j})") for j in range(TAPS)]
+    taps = tap_vectors(vectors)
+    gates = [gate_vectors(vectors, a) for a in range(ARRAYS)]
+    edges = first_period(t, find_vector(vectors, "v(clk)"), gates[0], taps)
 
     gaps, spreads, switch_spreads = [], [], []
     for a in range(ARRAYS):
-        # an extracted core names the gate net xarray0_xgate5_gate
-        gates = [find_vector(vectors, f"v(xcore.xarray{a}.xgate{j}.gate)", f"v(xcore.xarray{a}_xgate{j}_gate)")
-                 for j in range(TAPS)]
-        gaps.append(np.min(break_gaps(t, gates, taps, edges)))
-        turn_on = turn_on_delays(t, gates, taps, edges)
+        gaps.append(np.min(break_gaps(t, gates[a], taps, edges)))
+        turn_on = turn_on_delays(t, gates[a], taps, edges)
         switch_spreads.append(np.max(turn_on) - np.min(turn_on))
         delays = step_delays(t, columns[a], edges)
         spreads.append(np.max(delays) - np.min(delays))
