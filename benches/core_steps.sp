@@ -17,7 +17,7 @@ vrefl refl_source 0 {vrefl}
 rrefl refl_source refl 100
 crefl refl 0 5p
 
-* power-down released at 20 ns, so two whole periods of running end by 1.6 us
+* power-down released at 20 ns
 vpd pd_source 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
 
 * core
@@ -50,9 +50,9 @@ set num_threads=1
 set filetype=binary
 
 * the measure reads the ring's first period alone, 0.24 to 0.74 us, so the run ends about three clocks after it.
-* a 0.125 ns step ceiling resolves each switch's kick as the tone bench does; at 0.25 ns the
-* step areas of mismatch sample 1 put HD5 at out 3.5 dB away from the tone bench's own columns
-tran 0.1n 0.8u 0 0.125n
+* the tone bench's 0.2 ns step ceiling resolves each switch's kick as that bench does; at 0.25 ns
+* the step areas of mismatch sample 1 once put HD5 at out 3.5 dB away from the tone bench's own columns
+tran 0.1n 0.8u 0 0.2n
 write core_steps.raw all
 .endc
 

@@ -21,8 +21,8 @@ xgate15 tap15 col en15 vdda vssa switch_gate
 .ends switch_array
 
 * the gate turns off before the next one turns on, so a column never joins two taps
-* the least gap is 0.54 ns at tt, 0.81 ns at ss_cold and 0.49 ns at ff_hot (core_steps, extracted),
-* more than the 0.28 ns and 0.12 ns over which the routed enables spread at the slow and fast corners
+* the least gap is 0.53 ns at tt, 0.80 ns at ss_cold and 0.48 ns at ff_hot (core_steps, extracted with wire resistance),
+* more than the 0.28 ns and 0.11 ns over which the routed enables spread at the slow and fast corners
 .subckt switch_gate tap col en vdda vssa
 
 * transmission gate

@@ -151,3 +151,63 @@ The gated and routed sequencer and the behavioural model were reviewed before th
      - Each step of each column also gets a random area, with the rms that the switches' mismatch added in the two fixed seeds of the model bench.
      - make yield, doc/yield.rst
 
+
+Review of the extracted macro
+-----------------------------
+
+The signed-off macro was reviewed on its extracted runs before the later work was started. Each case was shown by a run, and the figures after the fix are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The core was signed off with its capacitance alone, which hides the resistance of the straps that carry the ladder current. With the wires extracted, the tap levels read a comb THD of -78.6, -80.6 and -77.8 dBc at tt, ss_cold and ff_hot (7th harmonic -80.8 dBc at tt), against -100.3, -93.8 and -96.3 dBc with capacitance alone, so the row tap_levels failed at tt and ff_hot. The comb keeps the 7th, 11th and 13th harmonics that unequal wire adds.
+     - medium
+     - Each half of a segment is shortened by half of the wire in series with its segment between the read-out points of its two taps, 4.5 to 13.2 Ohm, from one extraction with wire resistance (model/ladder.py). signoff/core.toml extracts the core with its wire resistance. The whole circuit keeps the core's capacitance alone, because the wires make every tone run 2.5 times longer, so its tap levels carry the compensation as an error of about -77 dBc. make views records the tone bench with the wires at every corner.
+     - signoff/core.toml, rows tap_levels, break_before_make and core_function with parasitics = "rc"; make views (doc/views.rst)
+   * - CI took 119.5 CPU minutes, about an hour on a 2-core machine against the 120 minutes after which CI stops, before the later work adds whole-circuit runs with twice the devices and a second macro.
+     - high
+     - The shorter wake-up below, tone runs that end one period after out has settled with a 0.2 ns step ceiling, the core's step bench on the ring's first period, and a shorter power-down run. The run's CPU time is measured around .ci/run and given in the README.
+     - CPU time of .ci/run in the README
+   * - The ring waited 533 ns (32 clocks) after bias_en, while the bias settles within 64 ns and the buffers within about 140 ns, so wake-up read 1.07 us and every tone run simulated the wait.
+     - low
+     - The ring is released 12 clocks (200 ns) after bias_en. The buffer outputs are within 0.1 mV of their final level 104 to 108 ns after bias_en at ss_cold and 135 to 136 ns at ff_hot (tone, extracted core, scratch runs that saved the buffer outputs), so the release leaves 92 and 64 ns of margin.
+     - row wakeup_fast (at most 0.8 us at every corner), logic/tb_sequencer.cpp, flow bench
+
+Later work
+----------
+
+The pseudo-differential output and the 3.3 V variant were reviewed by reading and hand calculation before any of either was built, against the requirements and the figures of the signed-off macro. The cases below stand until the work that covers each one is built, and none of them is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix in the plan
+     - To be covered by
+   * - In single-ended mode the negative arrays would still switch if they shared the 64 enables. That puts 32 more kick coincidences a period on the taps that the positive columns read, which the comb does not null, into powered-down buffers whose floating tails can triple the column capacitance, and raises the fixed HD3 toward -73 dBc.
+     - medium
+     - The negative arrays get 64 enables of their own on the same gated clock, ANDed with a synchronised bias_en_n, so they never switch while diff is low. The gating stays out of the switch cell.
+     - tone in single-ended mode with the eight-array core; the sequencer's Verilator bench with the negative enables held low while diff is low
+   * - A differential budget that treats each half's HD2 as systematic is optimistic. Each half's random HD2 is about -77 dBc rms, mostly from the buffers' step error, and the random parts of the two halves add, so the difference reads about -80 dBc for a typical draw and -75 dBc for the worst of 16.
+     - medium
+     - The differential even harmonics are budgeted from the halves' random HD2, and the model draws the two halves on their own.
+     - tone_diff at every corner and over a fixed-seed mismatch run at tt; the model's differential yield
+   * - In the 3.3 V variant, a bias_en taken straight from the 1.2 V sequencer leaves every PMOS clamp of the 3.3 V bias and buffers on, so nothing runs. Shifting bias_en for the whole macro instead puts 3.3 V on the 1.2 V end switch.
+     - high
+     - One level shifter for bias_en, low while pd is high, and every device on the 3.3 V side an hv device, the end switch included.
+     - tone and bias_startup of the variant at every corner; the largest voltage across each device type at 3.63 V, from a run
+   * - The variant's corners never pair vddd at 1.08 V with 3.63 V at ss and -40 C, where the level shifters are slowest and their spread eats the break-before-make gap, and its draft limits lacked the model's agreement row.
+     - high
+     - The model's agreement row is locked for the variant, and the level shifters are run at that crossing on a short bench, kept as a row of the project's own if it misses.
+     - the model bench of the variant; a step bench of the variant's switch array at that crossing
+   * - Both later works were estimated at 320 to 400 CPU minutes of CI, 160 to 200 minutes on a 2-core machine.
+     - high
+     - CI is budgeted in CPU minutes, each new netlist's tone run is timed at ss_cold before its corner and sample counts are fixed, and sweeps beyond the rows are make targets with recorded results.
+     - CPU time of .ci/run in the README, for each of the later works

@@ -184,7 +184,7 @@ The buffer loop bench gave no phase margin at ss, 1.08 V, -40 C with bcs passive
 
 The first crossings run simulated two versions of the ladder.
    Cause: circuits/ladder.spice changed 45 s after the run started, and signoff copies the netlists when each run starts.
-   Fix: benches/crossings.py hashes the sources at the start and end, and each run's copied netlists and deck. doc/crossings.rst lists every part simulated in more than one version, and make crossings then fails.
+   Fix: benches/crossings.py hashes the circuits, benches, logic, layout, model and signoff sources, the Makefile and the drawn core when the runs start and again when they end. doc/crossings.rst lists every file that changed in between, and make crossings then fails.
 
 Tone bench
 ----------
