@@ -120,6 +120,14 @@ A core_steps run on the extracted core took 27 minutes on a loaded machine, too 
    Cause: the bench holds the buffers and the filter as the columns' load, and the default sparse solver spent most of the run factoring the matrix.
    Fix: KLU, and power-down released at 20 ns so the run ends at 1.75 us. The layout fault is aimed at core_taps, an operating point of the core that reads the tap levels through the comb (tap_levels row).
 
+With the core's wire resistance extracted, one core_steps run took 478 s of CPU time at tt, against 199 s with capacitance alone, and ci runs it at three corners.
+   Cause: the extraction adds 3682 resistors. In a 0.5 us run of the same deck, KLU's factor time grew from 3.1 to 64.5 s and the device load from 47 to 73 s, with the same number of Newton iterations (ngspice rusage). The measure also needed two whole periods after the ring's hold, so the run lasted 1.75 us.
+   Fix: the measure reads the ring's first period after the hold. On a 1.3 us run at tt it gave the figures of the last period within 0.3 dB (-106.44 against -106.73 dBc) and the same gap and spreads. It now checks that the comb sum at the end of the hold and at the end of the period agree within 0.1% of the period's swing, where two periods had to agree within 1%, because a drift of 1% over a period reads as HD2 of about -50 dBc. The run ends at 0.8 us with the tone bench's 0.2 ns step ceiling and takes 219 s at tt (core_steps, tt, core extracted with wire resistance).
+
+The model bench's step run held no switch gates on the extracted core, which the first-period measure needs.
+   Cause: ngspice drops a .save of a node that does not exist without a message, and the model bench builds its own deck with the schematic's gate names.
+   Fix: the model bench names the gates as the extracted netlist does when the netlist is extracted. On the first period its THD error at tt reads 1.13 dB, against 0.89 dB on the last period of a longer run, because the buffer outputs still drift by 110 to 150 uV over the first period (model bench, tt, extracted core).
+
 Drawn core
 ----------
 
@@ -151,6 +159,14 @@ DRC found metal 1 spacing, metal 2 and 3 minimum area, metal 2 notch and pSD spa
    Cause: via pads wider than the 0.16 um stubs, pads that joined only two vias, pads taller than their track, and PMOS placed closer than the implant spacing.
    Fix: metal 1 landing pads 0.21 um wide, taller pads in the middle of a via stack, tracks as tall as their pads, and one pSD over the PMOS row.
 
+With the wires extracted, the tap levels read a comb THD of -78.6 dBc at tt and -77.8 dBc at ff_hot, against -80 dBc (row tap_levels).
+   Cause: the metal straps, mids and head stubs carry the ladder current. The wire in series with a segment between the read-out points of its two taps, 6.2 to 14.9 Ohm, is a different fraction of each segment, and the comb keeps the 7th, 11th and 13th harmonics that this adds.
+   Fix: each half of a segment is shortened by half of its segment's wire, taken from the extraction with wire resistance and solved at dc (model/ladder.py). With the wires extracted the tap levels read -107.7, -91.6 and -98.7 dBc at tt, ss_cold and ff_hot (core_taps, sign-off of signoff/core.toml on commit 1601079). ss_cold is the worst, because the extracted wire has no temperature coefficient while the rppd heads run at -950 ppm/K against +170 for the body. With capacitance alone the compensated ladder reads -77 dBc, so the core is signed off with its wires.
+
+The extracted wire, taken as it stands, would have shortened each segment by about 1.6 Ohm too much, about -85 dBc of comb THD by hand.
+   Cause: Magic's wire includes the contacts of the rppd heads, about 0.47 Ohm a head, which the kit's model already counts. With postsim set by the extraction, the model takes rqrc/w, 0.41 Ohm at w = 11 um, off each head.
+   Fix: each segment's wire is the extracted figure less four times rqrc/w.
+
 Extracted core
 --------------
 
@@ -175,6 +191,14 @@ One ci run took 86 minutes, against 30.
    Cause: the start-up bench above, at ss_cold, with and without its fault, and 19 tone runs (three corners and 16 mismatch samples) of the whole circuit with the extracted core, 2.2 us each.
    Fix: the start-up bench converges again, and the tone run ends at 1.7 us. With the extracted core, the one-period windows ending at 1.45, 1.70, 1.95 and 2.20 us agree to 0.01 dB in THD at tt and ss_cold (tone, extracted), because the ring starts stepping near 0.67 us and the time grid repeats from the first period. A clean-clone ci run of commit dedf9bf then took 821 s on 8 cores.
 
+Ci took 119.5 CPU minutes, and signing the core off with its wire resistance would have added about 14 more, against the 100 aimed for.
+   Cause: 19 tone runs of 1.7 us, four model bench runs, each with a tone run and the core's step bench, and the core's step bench at three corners.
+   Fix: the tone run, the core's step bench and the power-down run were shortened as described under Tone bench and Core bench. The ci run of the README took CI_CPU CPU minutes.
+
+A timing of the shortened tone run first showed no saving.
+   Cause: the simulations of other work loaded the machine differently during the two runs.
+   Fix: before and after ran side by side, each from its own built copy of the tree.
+
 Crossings
 ---------
 
@@ -196,6 +220,10 @@ THD of the last period moved by 5 dB with the run length, although nothing in th
 The whole-circuit benches slowed by a factor of 2 when the switch cell grew.
    Cause: the default sparse solver's factor time grew from 11 s to 158 s for 1 us of tone, while device evaluation grew from 172 s to 206 s.
    Fix: KLU, which factors the same matrix in 7.8 s and gives the same figures.
+
+A tone run took 178 s of CPU time at tt, and ci makes 23 of them with the model bench's.
+   Cause: 1.7 us of simulation at a 0.125 ns step ceiling, of which the ring's hold of 533 ns after bias_en and the wait for a spare period took about 0.7 us.
+   Fix: the ring's shorter hold (12 clocks), pd released at 20 ns, and a run that ends at 1.02 us, one period after out has settled. The window ending at 1.02 us reads within 0.04 dB of those ending at 1.27 and 1.52 us at tt, ss_cold and ff_hot. The step ceiling is 0.2 ns, at which the grid still repeats from the first period, with THD within 0.03 dB of 0.125 ns, and 0.07 to 0.08 dB from a run with reltol 5e-5 and a 0.1 ns ceiling at tt and ss_cold. At 0.25 and 0.33 ns the grid drifts on the final circuit too, and THD of successive periods moved by up to 2.5 dB (-72.9, -74.8 and -73.2 dBc at tt at 0.25 ns). Two mismatch samples at tt repeat at 0.2 ns as the nominal run does. A run at tt takes 123 s (tone, tt, extracted core).
 
 Behavioural model
 -----------------
