@@ -100,8 +100,8 @@ Electrical characteristics
 
 Min and max are over the three corners and typ is at tt, unless a row names one corner. Each figure comes from one of three runs:
 
-- sign-off: `make test` run by `.ci/run` on a clean clone of commit c6c562e, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml; the benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
-- views: `make views` on commit 65f330e, the model bench at each corner with the extracted core and again with the schematic (table below);
+- sign-off: `make test` run by `.ci/run` on a clean clone of commit 2e4185e, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml; the benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
+- views: `make views` on commit c975b1a, the model bench at each corner with the extracted core and again with the schematic, and the tone bench with the core's wire resistance extracted too (table below);
 - flow: the flow bench of the same sign-off run, from OpenSTA at the typical library.
 
 For distortion, min is the best corner and max the worst. The supply currents of the sequencer are estimates of OpenSTA with activities set by hand, and the noise is an estimate from .noise of the whole circuit held at one ring state, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
@@ -119,58 +119,65 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - Run
    * - THD, 2nd to 11th harmonic
      - extracted core
-     - -76.0
-     - -73.4
-     - -68.2
+     - -76.2
+     - -73.9
+     - -68.8
      - dBc
      - sign-off
    * - THD, 2nd to 11th harmonic
+     - extracted core with wires
+     - -77.1
+     - -74.8
+     - -69.2
+     - dBc
+     - views
+   * - THD, 2nd to 11th harmonic
      - schematic
-     - -83.3
-     - -83.3
-     - -75.5
+     - -82.9
+     - -82.9
+     - -75.1
      - dBc
      - views
    * - THD, 2nd to 11th harmonic
      - model
-     - -75.8
-     - -72.7
-     - -67.2
+     - -74.8
+     - -72.8
+     - -67.8
      - dBc
      - views
    * - HD2
      - extracted core
-     - -77.1
-     - -74.2
-     - -68.6
+     - -77.3
+     - -74.4
+     - -68.9
      - dBc
      - sign-off
    * - HD3
      - extracted core
-     - -84.4
-     - -84.4
-     - -83.6
+     - -89.6
+     - -87.8
+     - -85.8
      - dBc
      - sign-off
    * - HD5
      - extracted core
-     - -101.1
-     - -97.3
-     - -92.4
+     - -94.6
+     - -91.9
+     - -89.3
      - dBc
      - sign-off
    * - worst HD3 of 16 fixed mismatch seeds, tt
      - extracted core
      -
      -
-     - -76.5
+     - -78.5
      - dBc
      - sign-off
    * - worst HD5 of 16 fixed mismatch seeds, tt
      - extracted core
      -
      -
-     - -83.6
+     - -85.1
      - dBc
      - sign-off
    * - largest spur, 28th to 32nd harmonic
@@ -182,9 +189,9 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - sign-off
    * - fundamental at out, peak
      - extracted core
-     - 82.1
-     - 83.7
-     - 84.7
+     - 82.0
+     - 83.6
+     - 84.6
      - mV
      - sign-off
    * - output noise, 1 kHz to 1 GHz, estimate from .noise
@@ -196,15 +203,15 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - views
    * - wake-up from pd falling, fundamental within 1%
      - extracted core
-     - 1.066
-     - 1.072
-     - 1.079
+     - 0.734
+     - 0.741
+     - 0.742
      - us
      - sign-off
    * - analog supply current, running (vdda and the current sourced by refh and refl)
      - extracted core
      - 0.726
-     - 0.948
+     - 0.949
      - 1.217
      - mA
      - sign-off
@@ -212,20 +219,20 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - extracted core
      -
      -
-     - 1.008
+     - 0.996
      - uA
      - sign-off
    * - current from out into a 0.6 V source in power-down, ff_hot
      - extracted core
      -
-     - 36.5
+     - 36.3
      -
      - nA
      - sign-off
    * - vddd current, running, estimate
      - routed sequencer
      -
-     - 419
+     - 413
      -
      - uA
      - flow
@@ -267,15 +274,15 @@ For distortion, min is the best corner and max the worst. The supply currents of
    * - model THD against the whole circuit, two fixed seeds, tt
      - model, extracted core
      -
-     - 0.54
-     - 0.65
+     - 1.23
+     - 1.48
      - dB
      - sign-off
 
 Views
 -----
 
-Each figure names its view. The extracted core is the ladder and its switch arrays as drawn by layout/core.py, extracted with capacitance and put back into the whole circuit, with the bias, the buffers and the filter from their schematics and the sequencer through d_cosim with its routed enable delays. The schematic view has every block from its schematic. The model is model/behaviour.py with parameters that its own bench takes, at the same corner, from operating points of the whole circuit at each ring state, an ac run of it and the core's step bench. The model agrees with the whole circuit within 3 dB of THD on each of two fixed mismatch seeds at tt (row model_agreement).
+Each figure names its view. The extracted core is the ladder and its switch arrays as drawn by layout/core.py, extracted with capacitance and put back into the whole circuit, with the bias, the buffers and the filter from their schematics and the sequencer through d_cosim with its routed enable delays. The ladder's segments are shortened for the wire that lies in series with each of them, so the core is signed off on its own with its wire resistance extracted too (signoff/core.toml). The whole circuit keeps the capacitance alone, because the wires make every tone run 2.5 times longer, so its tap levels carry the compensation as an error of about -77 dBc of comb THD, which makes its THD slightly pessimistic. The last view of the table is the tone bench with the wires extracted. The schematic view has every block from its schematic. The model is model/behaviour.py with parameters that its own bench takes, at the same corner, from operating points of the whole circuit at each ring state, an ac run of it and the core's step bench. The model agrees with the whole circuit within 3 dB of THD on each of two fixed mismatch seeds at tt (row model_agreement).
 
 .. include:: views.rst
 
@@ -296,13 +303,13 @@ While pd is high every tap enable is low, the ladder's end switch is open, the b
    * - 0 to 2 clocks
      - synchroniser
      - bias_en rises on the second clock
-   * - 2 to 34 clocks
+   * - 2 to 14 clocks
      - bias starts, ring held at state 0
-     - enables of state 0 from the third clock; the bias settles within 64 ns
-   * - 34 clocks (567 ns)
+     - enables of state 0 from the third clock; the bias settles within 64 ns and the buffers within 140 ns
+   * - 14 clocks (233 ns)
      - ring released
      - one step every clock
-   * - 1.066 to 1.079 us
+   * - 0.734 to 0.742 us
      - fundamental within 1% of settled
      - over a one-period window
 
@@ -318,7 +325,7 @@ Spectrum
 Sequencer
 ---------
 
-The sequencer is logic/sequencer.sv: a 30-stage one-hot ring with a start cell, a 5-bit hold counter, a two-stage release synchroniser and 64 enable registers, 101 flip-flops in all. Stage 0 loads the NOR of stages 0 to 28, so any state becomes one-hot within 30 clocks. Each enable register loads the OR of the two ring stages that map to its tap, ANDed with the release, so every enable leaves a flip-flop on the one gated clock. It is routed by the kit's stock OpenROAD flow (make flow) at 60 MHz with the slow and fast libraries and a 5% derate. The figures below are from the flow bench of the sign-off run named above.
+The sequencer is logic/sequencer.sv: a 30-stage one-hot ring with a start cell, a 4-bit hold counter that releases the ring 12 clocks after bias_en, a two-stage release synchroniser and 64 enable registers, 100 flip-flops in all. Stage 0 loads the NOR of stages 0 to 28, so any state becomes one-hot within 30 clocks. Each enable register loads the OR of the two ring stages that map to its tap, ANDed with the release, so every enable leaves a flip-flop on the one gated clock. It is routed by the kit's stock OpenROAD flow (make flow) at 60 MHz with the slow and fast libraries and a 5% derate. The figures below are from the flow bench of the sign-off run named above.
 
 .. list-table::
    :header-rows: 1
@@ -329,36 +336,36 @@ The sequencer is logic/sequencer.sv: a 30-stage one-hot ring with a start cell, 
      - typical
      - fast
    * - setup slack (ns), 5% derate
-     - 2.566
-     - 3.367
-     - 3.851
+     - 2.766
+     - 3.494
+     - 3.931
    * - hold slack (ns), 5% derate
-     - 0.288
-     - 0.183
-     - 0.122
+     - 0.295
+     - 0.187
+     - 0.124
    * - spread of the 64 enables' arrivals, rise and fall, latest late minus earliest early (ns)
-     - 0.279
+     - 0.280
      -
-     - 0.115
+     - 0.114
    * - enable arrival after the clock at clk, no derate (ns)
-     - 1.62 to 1.73
-     - 1.03 to 1.11
-     - 0.70 to 0.75
+     - 1.63 to 1.74
+     - 1.04 to 1.11
+     - 0.71 to 0.75
    * - routing DRC, antenna, slew, capacitance and fanout violations
      - 0
      -
      - 0
 
-The block holds 508 cells (8,660 um2 of cells) in a 194 by 194 um die. vddd draws an estimated 14.8 uA in power-down and 419 uA while running, from OpenSTA's power report at typical with activities set by hand (logic/flow/sta.tcl), so both are estimates. In power-down only the two synchroniser flip-flops, the clock gate and three clock buffers ahead of it switch. The tone bench delays each enable by its routed arrival at the library whose supply matches the corner's (benches/enable_delays.spice, generated by logic/enable_delays.py and held equal to the routed run by signoff). The kit's slow library is characterised at 125 C and its fast one at -40 C, so ss_cold and ff_hot take delays of the other temperature; the slow library's are the longer. Every enable is loaded with 40 fF in the flow, for 300 um of wire and the first inverter of a switch cell, whatever its real length.
+The block holds 433 cells (7,945 um2 of cells) in a 187 by 187 um die. vddd draws an estimated 14.8 uA in power-down and 413 uA while running, from OpenSTA's power report at typical with activities set by hand (logic/flow/sta.tcl), so both are estimates. In power-down only the two synchroniser flip-flops, the clock gate and three clock buffers ahead of it switch. The tone bench delays each enable by its routed arrival at the library whose supply matches the corner's (benches/enable_delays.spice, generated by logic/enable_delays.py and held equal to the routed run by signoff). The kit's slow library is characterised at 125 C and its fast one at -40 C, so ss_cold and ff_hot take delays of the other temperature; the slow library's are the longer. Every enable is loaded with 40 fF in the flow, for 300 um of wire and the first inverter of a switch cell, whatever its real length.
 
 Behavioural model and yield
 ---------------------------
 
-model/behaviour.py holds the model as its equations. The 16 tap levels follow from the segment resistances. Each column steps through its levels and settles, every step leaving an error area made of a lag of the switch that grows with the tap and the step, and the kick of the switches' charge, plus a residual that is each step's own. Each buffer applies its dc polynomial (level, a1, a2, a3 about the middle of the span), its own step error from its input pair's response to the kicks, and its closed-loop pole. The four paths are summed with their weights and pass the two-pole filter, and the spectrum of one period is taken with the same code as the tone bench's. Its bench (model/bench.py) runs three decks of its own through signoff's header and netlist at the corner and seed: operating points of the whole circuit held at each of the 30 ring states, with an ac and a noise analysis at the last, the core's step bench, and the tone run that the model is held to.
+model/behaviour.py holds the model as its equations. The 16 tap levels follow from the segment resistances. Each column steps through its levels and settles, every step leaving an error area made of a lag of the switch that grows with the tap and the step, and the kick of the switches' charge, plus a residual that is each step's own. Each buffer applies its dc polynomial (level, a1, a2, a3 about the middle of the span), its own step error from its input pair's response to the kicks, and its closed-loop pole. The four paths are summed with their weights and pass the two-pole filter, and the spectrum of one period is taken with the same code as the tone bench's. Its bench (model/bench.py) runs three decks of its own through signoff's header and netlist at the corner and seed: operating points of the whole circuit held at each of the 30 ring states, with an ac and a noise analysis at the last, the core's step bench, whose first period after the ring's hold gives the step terms, and the tone run that the model is held to.
 
-On the two fixed mismatch seeds at tt the model reads -69.0 and -71.5 dBc of THD against -69.7 and -72.1 dBc of the whole circuit (sign-off run, thd_error_db 0.65 and 0.54 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.1 dB of the whole circuit at every corner with the extracted core, and within 1.6 dB with the schematic (views run). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -28.6 and -33.9 dBc on the two seeds and fails the row model_thd.
+On the two fixed mismatch seeds at tt the model reads -72.1 and -75.8 dBc of THD against -73.6 and -77.0 dBc of the whole circuit (sign-off run, thd_error_db 1.48 and 1.23 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.5 dB of the whole circuit at every corner with the extracted core, and within 1.1 dB with the schematic (views run). Step terms taken from the first period of the step bench, where the buffer outputs still drift by 110 to 150 uV, put the error at tt without mismatch at 1.13 dB, against 0.89 dB from the last period of a 1.3 us run of the same deck (scratch run of the model bench's own decks). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -29.1 and -34.7 dBc on the two seeds and fails the row model_thd.
 
-The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. `make yield` took about 11 minutes, nearly all of it in the three model bench runs and the 16 buffer samples that it makes; the 1000 draws took about a second of CPU time. The 16 fixed seeds of the whole circuit (sign-off run) lie inside the model's distribution, with a worst HD3 of -76.5 dBc and HD5 of -83.6 dBc against the model's worst of 1000 at -75.4 and -81.0 dBc.
+The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. `make yield` took about 8 minutes while other runs shared the machine, nearly all of it in the three model bench runs and the 16 buffer samples that it makes; the 1000 draws took about a second of CPU time. The 16 fixed seeds of the whole circuit (sign-off run) lie inside the model's distribution, with a worst HD3 of -78.5 dBc and HD5 of -85.1 dBc against the model's worst of 1000 at -77.3 and -80.7 dBc.
 
 .. include:: yield.rst
 
@@ -367,17 +374,18 @@ The yield below draws the ladder's half-segments and the summing resistors from 
 Layout
 ------
 
-The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 420.7 by 130.1 um (54,716 um2). The 17 ladder resistors lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps run as a bus above the four arrays of 16 identical switch cells each. It passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run named above. The bias, the buffers and the filter are not drawn yet.
+The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 420.7 by 129.8 um (54,598 um2). The 17 ladder resistors lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps run as a bus above the four arrays of 16 identical switch cells each. The straps and mids that join the halves carry the ladder current, and the wire in series with each segment between the read-out points of its two taps, 4.5 to 13.2 Ohm once the rppd head contacts are taken off, is taken off its two halves (model/ladder.py, from one extraction with wire resistance). It passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run named above. The bias, the buffers and the filter are not drawn yet.
 
 .. image:: core_layout.png
 
 Unmet and open items
 --------------------
 
-- HD2 at out at ss_cold is -68.6 dBc (THD -68.2 dBc, sign-off run, extracted core), short of the -70 dBc aimed for by the design after three recorded attempts (doc/failures.rst, Extracted core). The THD row of -55 dBc keeps 13.2 dB of margin. It stands in signoff/pending as hd2_ss_cold.
-- The column's mid-step crossing spreads over 1.39 ns of the taps at tt and 2.45 ns at ss_cold (core_steps, extracted), against an aim of 0.1 ns, because turn-off kicks of 10 to 30 mV cross the 2.4 mV steps at the ladder's ends. The switches' own turn-on spread is 0.11 and 0.16 ns. It stands in signoff/pending as step_spread.
-- The THD stretch goal of -65 dBc at tt is met at -73.4 dBc; it gates nothing.
-- The bias, the buffers and the filter are simulated from their schematics with junction areas and estimated wire loads. Only the core is drawn and extracted, with capacitance and without wire resistance.
+- HD2 at out at ss_cold is -68.9 dBc (THD -68.8 dBc, sign-off run, extracted core), short of the -70 dBc aimed for by the design after three recorded attempts (doc/failures.rst, Extracted core). The THD row of -55 dBc keeps 13.8 dB of margin. With the core's wires extracted too it reads -69.4 dBc (views run). It stands in signoff/pending as hd2_ss_cold.
+- The column's mid-step crossing spreads over 1.54 ns of the taps at tt and 2.55 ns at ss_cold (core_steps, extracted with wire resistance), against an aim of 0.1 ns, because turn-off kicks of 10 to 30 mV cross the 2.4 mV steps at the ladder's ends. The switches' own turn-on spread is 0.11 and 0.16 ns. It stands in signoff/pending as step_spread.
+- The THD stretch goal of -65 dBc at tt is met at -73.9 dBc. It gates nothing.
+- The pseudo-differential output and the 3.3 V variant are later work and not built. They stand in signoff/pending, and the locked limits of the variant are kept in signoff/beitone_3v3.limits.toml.
+- The bias, the buffers and the filter are simulated from their schematics with junction areas and estimated wire loads. Only the core is drawn. It is signed off with its wire resistance extracted, and the whole circuit holds its capacitance alone (Views).
 - The sequencer's vddd currents are estimates of OpenSTA, and the output noise is an estimate from .noise.
 - The flow's own DRC target reports only chip-level density and fill rules on a block this small, and its LVS target fails as installed, so neither is run. The routed block passes the router's own checks with no violation.
 - The routed enable delays are taken at the library whose supply matches the corner, whose temperature is the other end of the range at ss_cold and ff_hot.

@@ -40,7 +40,7 @@ First reading
      - rows hd3_mismatch and hd5_mismatch (16 samples of benches/tone.sp), and the model's 1000-draw run (make yield, doc/yield.rst)
    * - CI time was undercounted once planted faults and a slower extracted corner are added.
      - medium
-     - The tone run is 2.2 us with the spectrum over 1.7 to 2.2 us, at most 4 CPU minutes at tt. Circuit faults aim at short benches. With the extracted core the run ends at 1.7 us, with the spectrum over 1.2 to 1.7 us, because every later window reads the same THD to 0.01 dB (doc/failures.rst, Ci time).
+     - The tone run is 2.2 us with the spectrum over 1.7 to 2.2 us, at most 4 CPU minutes at tt. Circuit faults aim at short benches. With the extracted core the run ends at 1.7 us, with the spectrum over 1.2 to 1.7 us, because every later window reads the same THD to 0.01 dB (doc/failures.rst, Ci time). Since the review of the extracted macro below, the run ends at 1.02 us with a 0.2 ns step ceiling and takes about 2 CPU minutes at tt (doc/failures.rst, Tone bench).
      - CPU time of benches/tone.sp in the README's results table
    * - With the clock running in power-down about 38 flip-flops stay clocked and draw about 6 uA from vddd.
      - medium

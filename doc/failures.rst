@@ -193,7 +193,7 @@ One ci run took 86 minutes, against 30.
 
 Ci took 119.5 CPU minutes, and signing the core off with its wire resistance would have added about 14 more, against the 100 aimed for.
    Cause: 19 tone runs of 1.7 us, four model bench runs, each with a tone run and the core's step bench, and the core's step bench at three corners.
-   Fix: the tone run, the core's step bench and the power-down run were shortened as described under Tone bench and Core bench. The ci run of the README took CI_CPU CPU minutes.
+   Fix: the tone run, the core's step bench and the power-down run were shortened as described under Tone bench and Core bench. The clean-clone ci run of commit 2e4185e took 90.2 CPU minutes (5,375 s of user and 35 s of system time) and 17 minutes on 8 cores.
 
 A timing of the shortened tone run first showed no saving.
    Cause: the simulations of other work loaded the machine differently during the two runs.

@@ -16,64 +16,70 @@ The technique follows the thesis "A Low Distortion Sine-Wave Generator Based on 
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from one run of `make test` by `.ci/run` on a clean clone of commit c6c562e (2026-12-22, 8 cores, 1371 s in all, exit 0): `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance (no wire resistance), the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from one run of `make test` by `.ci/run` on a clean clone of commit 2e4185e (2026-12-23, 8 cores, exit 0): `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance, the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
-| THD, 2nd to 11th (thd) | at most -55 dBc | -73.4 dBc | -68.2 dBc | -76.0 dBc | tone, extracted core |
-| HD2, no row | | -74.2 dBc | -68.6 dBc | -77.1 dBc | tone, extracted core |
-| HD3 and HD5, no mismatch | | -84.4, -97.3 dBc | -83.6, -92.4 dBc | -84.3, -101.1 dBc | tone, extracted core |
-| THD stretch (thd_stretch) | at most -65 dBc at tt | -73.4 dBc | | | tone, extracted core |
-| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -76.5 dBc | | | tone, tt, 16 seeds, extracted core |
-| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -83.6 dBc | | | tone, tt, 16 seeds, extracted core |
+| THD, 2nd to 11th (thd) | at most -55 dBc | -73.9 dBc | -68.8 dBc | -76.2 dBc | tone, extracted core |
+| HD2, no row | | -74.4 dBc | -68.9 dBc | -77.3 dBc | tone, extracted core |
+| HD3 and HD5, no mismatch | | -87.8, -91.9 dBc | -89.6, -89.3 dBc | -85.8, -94.6 dBc | tone, extracted core |
+| THD stretch (thd_stretch) | at most -65 dBc at tt | -73.9 dBc | | | tone, extracted core |
+| worst HD3 of 16 mismatch samples (hd3_mismatch) | at most -62 dBc | -78.5 dBc | | | tone, tt, 16 seeds, extracted core |
+| worst HD5 of 16 mismatch samples (hd5_mismatch) | at most -62 dBc | -85.1 dBc | | | tone, tt, 16 seeds, extracted core |
 | largest spur, 28th to 32nd (spur_28_32) | at most -50 dBc | -63.6 dBc | -66.0 dBc | -60.7 dBc | tone, extracted core |
-| fundamental at out (function_typical, function) | 70 to 110 mV | 83.7 mV | 82.1 mV | 84.7 mV | tone, extracted core |
-| wake-up from pd release (wakeup) | at most 1.5 us | 1.072 us | 1.079 us | 1.066 us | tone, extracted core |
-| active supply current (idd_active) | at most 3.8 mA at tt | 0.948 mA | 0.726 mA | 1.217 mA | tone, extracted core |
-| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 1.008 uA | powerdown, extracted core |
-| model against the whole circuit, seeds 1 and 2 (model_agreement) | at most 3 dB | 0.65, 0.54 dB | | | model, tt, extracted core |
-| model THD, seeds 1 and 2 (model_thd, own row) | at most -55 dBc | -69.0, -71.5 dBc | | | model, tt |
+| fundamental at out (function_typical, function) | 70 to 110 mV | 83.6 mV | 82.0 mV | 84.6 mV | tone, extracted core |
+| wake-up from pd release (wakeup; wakeup_fast, own row) | at most 1.5 us; at most 0.8 us | 0.741 us | 0.742 us | 0.734 us | tone, extracted core |
+| active supply current (idd_active) | at most 3.8 mA at tt | 0.949 mA | 0.726 mA | 1.217 mA | tone, extracted core |
+| power-down supply current (idd_powerdown) | at most 2 uA at ff_hot | | | 0.996 uA | powerdown, extracted core |
+| model against the whole circuit, seeds 1 and 2 (model_agreement) | at most 3 dB | 1.48, 1.23 dB | | | model, tt, extracted core |
+| model THD, seeds 1 and 2 (model_thd, own row) | at most -55 dBc | -72.1, -75.8 dBc | | | model, tt |
 | buffer loop phase margin (buffer_stability) | at least 50 deg | 72.5 deg | 74.8 deg | 61.4 deg | buffer_loop, schematic |
 | worst static HD2 of one buffer, 16 seeds (buffer_linearity, own row) | at most -65 dBc | -80.9 dBc | | | buffer_dc, tt, schematic |
 | bias start-up (bias_startup) | at most 500 ns | 57.2 ns | 57.2 ns | 63.4 ns | bias_startup, schematic |
 | sequencer bench failures (sequencer_bench) | 0 | 0 | | | logic/tb_sequencer.cpp, Verilator |
 | outputs X or Z after reset (sequencer_reset) | 0 | 0 | | | logic/tb_sequencer_reset.sv, Icarus |
 | routing violations (flow_violations) | 0 | 0 | | | flow, routed sequencer |
-| worst setup and hold slack, slow and fast (flow_setup_slack, flow_hold_slack) | at least 0 | 2.566, 0.122 ns | | | flow, routed sequencer, 5% derate |
-| enable arrival spread (enable_spread, own row) | at most 0.48 ns | 0.279 ns | | | flow, slow corner with derate |
+| worst setup and hold slack, slow and fast (flow_setup_slack, flow_hold_slack) | at least 0 | 2.766, 0.124 ns | | | flow, routed sequencer, 5% derate |
+| enable arrival spread (enable_spread, own row) | at most 0.48 ns | 0.280 ns | | | flow, slow corner with derate |
 
-The core's own configuration, signoff/core.toml, from the same run:
+The core's own configuration, signoff/core.toml, from the same run, with the core extracted with its wire resistance:
 
 | Row or check | Limit | tt | ss_cold | ff_hot | Run, view |
 |---|---|---|---|---|---|
 | DRC, both kit decks | 0 errors | 0 | | | signoff drc, build/layout/core.gds |
 | LVS against circuits/core.spice | match | match | | | signoff lvs |
-| THD of the comb sum of the four columns at the 30 step ends (core_function) | at most -55 dBc | -100.1 dBc | -93.6 dBc | -96.2 dBc | core_steps, extracted core |
-| least break-before-make gap (break_before_make, own row) | at least 0.05 ns | 0.539 ns | 0.814 ns | 0.488 ns | core_steps, extracted core |
-| THD of the comb sum of the tap levels at rest (tap_levels, own row) | at most -80 dBc | -100.3 dBc | -93.8 dBc | -96.3 dBc | core_taps, extracted core |
-| area | | 54,716 um2 | | | signoff, build/layout/core.gds |
+| THD of the comb sum of the four columns at the 30 step ends (core_function) | at most -55 dBc | -106.4 dBc | -91.4 dBc | -98.6 dBc | core_steps, extracted core with wires |
+| least break-before-make gap (break_before_make, own row) | at least 0.05 ns | 0.532 ns | 0.803 ns | 0.483 ns | core_steps, extracted core with wires |
+| THD of the comb sum of the tap levels at rest (tap_levels, own row) | at most -80 dBc | -107.7 dBc | -91.6 dBc | -98.7 dBc | core_taps, extracted core with wires |
+| area | | 54,598 um2 | | | signoff, build/layout/core.gds |
 
-The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The planted faults caught are the sequencer shift (sequencer_bench), the start-up injector on the wrong gate line (bias_startup gives no value), the end switch bypassed in the layout (idd_powerdown), one segment half drawn at its neighbour's length (tap_levels) and the buffers' output load typed with a tenth of its fingers (model_thd).
+The supply currents count vdda and only the current that refh or refl sources, so ladder current that returns through refl never cancels current drawn from refh. The planted faults caught are the sequencer shift (sequencer_bench), the start-up injector on the wrong gate line (bias_startup gives no value), the end switch bypassed in the layout (idd_powerdown, 38.0 uA), one segment half drawn at its neighbour's length (tap_levels, -33.4 dBc) and the buffers' output load typed with a tenth of its fingers (model_thd, -29.1 and -34.7 dBc).
 
-Two aims of the design stay in signoff/pending with their figures after three recorded attempts (doc/failures.rst): HD2 at ss_cold reads -68.6 dBc against -70 dBc, with 13.2 dB of margin to the THD row, and the column's mid-step crossing spreads over 1.39 ns of the taps at tt against 0.1 ns.
+The ladder's segments are shortened for the wire in series with each of them, so the core is signed off with its wire resistance. The whole circuit holds the core's capacitance alone, because the wires make every tone run 2.5 times longer, and its tap levels then carry the compensation as an error of about -77 dBc of comb THD. `make views` runs the tone bench with the wires too: THD reads -74.8, -69.2 and -77.1 dBc at tt, ss_cold and ff_hot (doc/views.rst, commit c975b1a), 0.4 to 0.9 dB below the figures above.
+
+Two aims of the design stay in signoff/pending with their figures after three recorded attempts (doc/failures.rst): HD2 at ss_cold reads -68.9 dBc against -70 dBc, with 13.8 dB of margin to the THD row, and the column's mid-step crossing spreads over 1.54 ns of the taps at tt against 0.1 ns. The pseudo-differential output and the 3.3 V variant are later work, not built yet, and stand in signoff/pending too.
 
 ![tone at tt](doc/tone_tt.png)
 
-The plot shows out from time zero, with pd released at 100 ns, and the harmonics of the last period, from the tt run of `make views` (model/measure/plot_tone.py). One tone run at tt (1.7 us) took about 3 minutes on one core while other simulations shared the machine.
+The plot shows out from time zero, with pd released at 20 ns, and the harmonics of the last period, from the tt run of `make views` (model/measure/plot_tone.py). One tone run at tt (1.02 us) takes about 2 minutes of CPU time.
 
 ![core layout](doc/core_layout.png)
 
-The core, 420.7 by 130.1 um: the 17 ladder resistors in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps as a bus above the four switch arrays of 16 identical cells each. layout/core.py draws it from the kit's PCells into build/layout/core.gds (`make layout`), and layout/render.py renders this picture from that GDS (`make layout-plot`).
+The core, 420.7 by 129.8 um: the 17 ladder resistors in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps as a bus above the four switch arrays of 16 identical cells each. layout/core.py draws it from the kit's PCells into build/layout/core.gds (`make layout`), and layout/render.py renders this picture from that GDS (`make layout-plot`).
 
-The sequencer is routed by the kit's stock OpenROAD flow (`make flow`, logic/flow): 101 flip-flops and 508 cells in a 194 by 194 um block, with the ring, its counter and its 64 enable registers behind one sg13g2_lgcp_1. Its vddd current is an OpenSTA estimate of 14.8 uA in power-down and 419 uA while running, at typical.
+The sequencer is routed by the kit's stock OpenROAD flow (`make flow`, logic/flow): 100 flip-flops and 433 cells in a 187 by 187 um block, with the ring, its hold counter and its 64 enable registers behind one sg13g2_lgcp_1. The ring is released 12 clocks after bias_en. Its vddd current is an OpenSTA estimate of 14.8 uA in power-down and 413 uA while running, at typical.
+
+## CI time
+
+`.ci/run` of the run above took 90.2 CPU minutes (5,375 s of user and 35 s of system time, /usr/bin/time around .ci/run) and 17 minutes on 8 cores. CI stops at 120 minutes, and on a machine with 2 cores the same run needs at least 45. The whole-circuit tone runs take about half of it: 19 in the sign-off (three corners and 16 mismatch samples at tt, about 2 minutes each) and four more in the model bench and its planted fault. Runs beyond the rows are make targets whose results are recorded in doc/.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (tone, powerdown, buffer_loop, bias_startup) once at four crossings of the corner ranges, outside CI, and writes doc/crossings.rst: every figure, its corner and the run that made it, with the extracted core in tone and powerdown. In its last run, on commit b98b59f, every run printed its figures and every row was met. The crossing ss at 1.08 V and -40 C with bcs passives, which once left the buffer loop without a phase margin, is kept as a row of signoff/crossings.toml (SIGNOFF PASS in the run above).
+`make crossings` runs the shortest bench of each block (tone, powerdown, buffer_loop, bias_startup) once at four crossings of the corner ranges, outside CI, and writes doc/crossings.rst from the table and values that signoff leaves for each run. In its last run, on commit c975b1a, every run finished and every row was met. The crossing ss at 1.08 V and -40 C with bcs passives, which once left the buffer loop without a phase margin, is kept as a row of signoff/crossings.toml (SIGNOFF PASS in the run above).
 
 ## Use
 
-The main job runs the whole circuit with its sequencer at the typical corner and prints its figures:
+The main job runs the whole circuit with its sequencer once at the typical corner and prints its figures:
 
     make tone
 
@@ -81,7 +87,7 @@ The tests of the measurement code and the model, then sign-off of every configur
 
     make test
 
-Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup, model). `make layout` draws the core into build/layout/core.gds, and `make flow` routes the sequencer into build/flow. Three longer runs stay outside CI and record their results in doc/: `make crossings` (about 6 minutes with `CROSSINGS_WORKERS=4`), `make views` (the model bench at every corner with the extracted core and with the schematic, about 20 minutes on 3 cores, for the datasheet's table of views and its plots) and `make yield` (the model's 1000-draw yield, about 11 minutes on this machine while other runs shared it, of which the draws take about a second).
+Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown, buffer-loop, bias-startup, model), without mismatch samples. `make tone-mismatch` runs the tone bench's 16 fixed mismatch samples at tt (`MISMATCH_WORKERS` at once, 2 by default). `make layout` draws the core into build/layout/core.gds, and `make flow` routes the sequencer into build/flow. Three longer runs stay outside CI and record their results in doc/: `make crossings` (13 minutes with the default 2 workers), `make views` (the model bench at every corner with the extracted core and with the schematic, and the tone bench with the core's wires, 15 minutes on 3 cores) and `make yield` (the model's 1000-draw yield, 8 minutes, of which the draws take about a second). These times are from their last runs, which shared the machine with each other.
 
 ## Tools
 
@@ -103,6 +109,6 @@ The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU
 
 ## Notes on the benches
 
-tone and powerdown start with pd high, so every column, buffer output and out floats at time zero. Their operating point converges only through ngspice's transient fallback, which signoff notes. The power-down switches and clamps set the state that matters, and the figures are taken at least 1.1 us later.
+tone and powerdown start with pd high, so every column, buffer output and out floats at time zero. Their operating point converges only through ngspice's transient fallback, which signoff notes. The power-down switches and clamps set the state that matters, and the figures are taken at least 0.5 us after pd is released.
 
-The powerdown bench also prints out_leak_na, the current into out held at 0.6 V through 100 Ohm in power-down (a datasheet figure with no row). Its run goes on to 3.2 us, because c1 recharges through r2 with a 120 ns time constant after pd. At ff_hot it reads -36.5 nA, which is 36.5 nA flowing out of the pin into the 0.6 V source (powerdown, ff_hot, extracted core, the run above).
+The powerdown bench also prints out_leak_na, the current into out held at 0.6 V through 100 Ohm in power-down (a datasheet figure with no row). Its run goes on to 2.85 us, 1.5 us after out is held, because c1 recharges through r2 after pd. At ff_hot it reads -36.3 nA, which is 36.3 nA flowing out of the pin into the 0.6 V source (powerdown, ff_hot, extracted core, the run above).
