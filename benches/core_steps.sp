@@ -4,6 +4,8 @@ beitone core steps: ladder and switch arrays driven by the sequencer, each colum
 .include circuits/buffer.spice
 .include circuits/filter.spice
 .include benches/sequencer_drive.spice
+* routed arrival of each tap enable at the corner of {vddd}
+.include benches/enable_delays.spice
 
 * analog supply
 vdda vdda_source 0 {vdd}

@@ -24,8 +24,7 @@ asequencer [pd_d clk_d]
 + ] sequencer_model
 .model sequencer_model d_cosim simulation="$ROOT/build/logic/sequencer_cosim.so" delay=10p
 
-* routed arrival of each tap enable after the clock edge, at the corner of {vddd}
-.include benches/enable_delays.spice
+* each tap enable's routed arrival, tap_enN_d to tap_enN_routed, comes from the deck's own include
 
 aoutputs
 + [
