@@ -5,7 +5,7 @@ STDCELL_MODELS := $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdc
 # the clock gate's model is the kit's own, whose specify blocks verilator ignores
 VERILATOR_CELLS := -Wno-SPECIFYIGN --timescale 1ns/1ps $(abspath logic/stdcell.vlt) $(addprefix -v ,$(STDCELL_MODELS))
 
-.PHONY: sequencer-cosim sequencer-bench sequencer-reset flow flow-figures
+.PHONY: sequencer-cosim sequencer-bench sequencer-reset flow flow-figures flow-diff flow-diff-figures
 
 sequencer-cosim: $(LOGIC_BUILD)/sequencer_cosim.so
 
@@ -58,3 +58,15 @@ build/flow/enable_delays.spice: $(FLOW_SOURCES)
 flow-figures:
 	$(PYTHON) logic/enable_delays.py figures --report build/flow/sta.rpt \
 		--route build/flow/logs/ihp-sg13g2/sequencer/base/5_2_route.json
+
+# beitone_diff's routed sequencer, the same flow with the doubled enable load of logic/flow_diff
+FLOW_DIFF_SOURCES := $(FLOW_SOURCES) $(wildcard logic/flow_diff/*)
+
+flow-diff: build/flow_diff/enable_delays.spice
+
+build/flow_diff/enable_delays.spice: $(FLOW_DIFF_SOURCES)
+	logic/flow/run.sh logic/flow_diff build/flow_diff flow-diff
+
+flow-diff-figures:
+	$(PYTHON) logic/enable_delays.py figures --report build/flow_diff/sta.rpt \
+		--route build/flow_diff/logs/ihp-sg13g2/sequencer/base/5_2_route.json

@@ -1,8 +1,13 @@
 #!/bin/bash
 set -euo pipefail
 
+# beitone's flow by default; beitone_diff's is run as: run.sh logic/flow_diff build/flow_diff flow-diff
+flow=${1:-logic/flow}
+build=${2:-build/flow}
+target=${3:-flow}
+
 root=$PWD
-work=$root/build/flow
+work=$root/$build
 design=ihp-sg13g2/sequencer/base
 results=$work/results/$design
 
@@ -16,7 +21,7 @@ fail() {
 rm -rf "$work"/{objects,logs,reports,results}/$design "$work"/sta.* "$work"/enable_delays.spice
 mkdir -p "$work"
 start=$SECONDS
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/logic/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/$flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
     NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1 || fail "the OpenROAD flow failed" "$work/flow.log"
 echo "flow_minutes = $(( (SECONDS - start) / 60 )).$(( (SECONDS - start) % 60 * 10 / 60 ))"
 
@@ -24,5 +29,6 @@ echo "flow_minutes = $(( (SECONDS - start) / 60 )).$(( (SECONDS - start) % 60 * 
 FLOW_RESULTS=$results STA_REPORT=$work/sta.rpt openroad -exit -no_init logic/flow/sta.tcl \
     > "$work/sta.log" 2>&1 || fail "the timing script failed" "$work/sta.log"
 
-# the include of the enables' routed arrivals, which signoff holds equal to benches/enable_delays.spice
-python3 logic/enable_delays.py write --report "$work/sta.rpt" --include "$work/enable_delays.spice"
+# the include of the enables' routed arrivals, which signoff holds equal to its copy in benches/
+python3 logic/enable_delays.py write --report "$work/sta.rpt" --include "$work/enable_delays.spice" \
+    --flow "$flow" --work "$build" --target "$target"
