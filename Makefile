@@ -15,6 +15,11 @@ build: sequencer-cosim layout flow
 tone powerdown: build
 	signoff sim signoff/beitone.toml $@ --corner $(CORNER) --samples 0
 
+# beitone_diff's benches, one corner
+.PHONY: tone-diff powerdown-diff
+tone-diff powerdown-diff: build
+	signoff sim signoff/beitone_diff.toml $(subst -,_,$@) --corner $(CORNER) --samples 0
+
 # the tone bench's 16 fixed mismatch samples at tt
 MISMATCH_WORKERS ?= 2
 
