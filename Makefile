@@ -72,14 +72,15 @@ crossings: build
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/core_diff.gds
 
-# doc/core_layout.png is committed; this renders it again from the built GDS
+# doc/core_layout.png and doc/core_diff_layout.png are committed; this renders them again from the built GDS
 .PHONY: layout-plot
-layout-plot: build/layout/core.gds
+layout-plot: build/layout/core.gds build/layout/core_diff.gds
 	$(KLAYOUT_PYTHON) layout/render.py
 
-build/layout/core.gds: layout/core.py model/ladder.py
+# one run of the script draws both cores
+build/layout/core.gds build/layout/core_diff.gds &: layout/core.py model/ladder.py
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py
 

@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 from model import ladder  # noqa: E402
 
-OUT = ROOT / "build" / "layout" / "core.gds"
+OUT = ROOT / "build" / "layout"
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
@@ -41,11 +41,23 @@ END_BOTTOM, END_TOP = -1, 30
 DUMMIES = (-2, 31)
 
 # tap bus and switch row
-BUS_WIDTH = 0.3
-BUS_PITCH = 0.7
-ARRAYS = 4
 TAPS = 16
 ARRAY_GAP = 2.0
+
+# arrays left to right: column, taps read in reverse order, first enable. The twins of core_diff
+# sit side by side, so the strip that joins two gates on one enable has the same length everywhere.
+# The tap bus of core_diff spans twice the row, and lines of 0.9 um keep its far column's bus
+# resistance (about 40 ohm) below that of core's 0.3 um lines over half the length.
+CORES = {
+    "core": dict(arrays=[(f"col{a}", False, TAPS * a) for a in range(4)], bus_width=0.3, bus_pitch=0.7),
+    "core_diff": dict(arrays=[(f"col{side}{a}", side == "n", TAPS * a) for a in range(4) for side in "pn"],
+                      bus_width=0.9, bus_pitch=1.2),
+}
+
+# enable joins below the row, one metal 3 track for each cell position
+JOIN_TOP = 0.8
+JOIN_PITCH = 0.6
+JOIN_WIDTH = 0.3
 
 # switch cell: name, kind, w, l, left, gate and right terminal, row, placed left to right in each row.
 # The pass pmos sits in the bottom row beside the pass nmos, in a well finger, and turns its column
@@ -180,7 +192,7 @@ def sense_position(name, a, b):
     return low + 0.5 + ((high - low - 1) // 2)
 
 
-def draw_ladder(top, x_of, strap_top, bus_y, bus_ends):
+def draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends):
     positions, straps, mids = chain()
     tracks = strap_tracks(straps)
     senses = [sense_position(*strap) for strap in straps]
@@ -215,7 +227,7 @@ def draw_ladder(top, x_of, strap_top, bus_y, bus_ends):
             cut_array(top, 2, db.DBox(stub.left, y_bottom, stub.right, y_top))
         x = x_of(sense_position(name, a, b))
         tap = int(name[3:])
-        rect(top, METAL[2], x - 0.25, bus_y(tap) - BUS_WIDTH / 2, x + 0.25, y_top)
+        rect(top, METAL[2], x - 0.25, bus_y(tap) - bus_width / 2, x + 0.25, y_top)
         cut_array(top, 2, db.DBox(x - 0.25, y_bottom, x + 0.25, y_top))
         via_stack(top, x, bus_y(tap), 2, 3)
         bus_ends[tap].append(x)
@@ -422,27 +434,42 @@ def draw_switch_cell():
                       well_bottom=pmos_bottom - 0.6)
 
 
-def draw_switch_row(top, cell, pins, bus_y, bus_ends):
+def join_enable(top, first_x, x, j):
+    y = -(JOIN_TOP + j * JOIN_PITCH)
+    for end in (first_x, x):
+        rect(top, METAL[2], end - 0.15, y - 0.145, end + 0.15, 0.2)
+        via_stack(top, end, y, 2, 3)
+    rect(top, METAL[3], first_x, y - JOIN_WIDTH / 2, x, y + JOIN_WIDTH / 2)
+
+
+def draw_switch_row(top, cell, pins, arrays, bus_y, bus_ends):
     width, height = pins["width"], pins["height"]
     span = TAPS * width + ARRAY_GAP
-    row_width = ARRAYS * span - ARRAY_GAP
-    for a in range(ARRAYS):
+    row_width = len(arrays) * span - ARRAY_GAP
+    enable_x = {}
+    for a, (column, reverse, first_enable) in enumerate(arrays):
         for j in range(TAPS):
             x = snap(a * span + j * width)
             place(top, cell, x, 0)
             en_x = x + pins["en_x"]
-            label(top, 2, f"en{a * TAPS + j}", en_x - 0.15, 0, en_x + 0.15, 0.4)
+            enable = first_enable + j
+            if enable in enable_x:
+                join_enable(top, enable_x[enable], en_x, j)
+            else:
+                enable_x[enable] = en_x
+                label(top, 2, f"en{enable}", en_x - 0.15, 0, en_x + 0.15, 0.4)
+            tap = TAPS - 1 - j if reverse else j
             tap_x = x + pins["tap_x"]
             via_stack(top, tap_x, height - 0.2, 2, 4)
-            rect(top, METAL[4], tap_x - 0.15, height - 0.2, tap_x + 0.15, bus_y(j))
-            via_stack(top, tap_x, bus_y(j), 3, 4)
-            bus_ends[j].append(tap_x)
+            rect(top, METAL[4], tap_x - 0.15, height - 0.2, tap_x + 0.15, bus_y(tap))
+            via_stack(top, tap_x, bus_y(tap), 3, 4)
+            bus_ends[tap].append(tap_x)
 
         # column line from the first stack of the array to the last, no further
         first, col_y = snap(a * span) + pins["col_x"], pins["col_y"]
         last = first + (TAPS - 1) * width
         rect(top, METAL[COL_METAL], first - 0.15, col_y - 0.15, last + 0.15, col_y + 0.15)
-        label(top, COL_METAL, f"col{a}", first - 0.15, col_y - 0.15, first + 0.35, col_y + 0.15)
+        label(top, COL_METAL, column, first - 0.15, col_y - 0.15, first + 0.35, col_y + 0.15)
 
     # rails, well and ties along the whole row; the end pmos wells reach 0.06 past the row, and a
     # well with such a step leaves a notch in the buried layer that the deck derives (NBL.b)
@@ -461,15 +488,14 @@ def strap_count():
     return max(strap_tracks(straps).values()) + 1
 
 
-def main():
-    top = layout.create_cell("core")
-    cell, pins = draw_switch_cell()
+def draw_core(name, cell, pins, arrays, bus_width, bus_pitch):
+    top = layout.create_cell(name)
     bus_ends = {tap: [] for tap in range(TAPS)}
 
     def bus_y(tap):
-        return snap(pins["height"] + 2.0 + tap * BUS_PITCH)
+        return snap(pins["height"] + 2.0 + tap * bus_pitch)
 
-    row_width = draw_switch_row(top, cell, pins, bus_y, bus_ends)
+    row_width = draw_switch_row(top, cell, pins, arrays, bus_y, bus_ends)
     strap_top = bus_y(TAPS - 1) + 2.0 + strap_count() * STRAP_PITCH
     ladder_width = (DUMMIES[1] - DUMMIES[0] + 1) * PITCH
     offset = snap((row_width - ladder_width) / 2)
@@ -477,16 +503,25 @@ def main():
     def x_of(p):
         return offset + (p - DUMMIES[0]) * PITCH + PITCH / 2
 
-    draw_ladder(top, x_of, strap_top, bus_y, bus_ends)
+    draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends)
 
     # tap bus
     for tap, xs in bus_ends.items():
         y = bus_y(tap)
-        rect(top, METAL[3], min(xs) - 0.3, y - BUS_WIDTH / 2, max(xs) + 0.3, y + BUS_WIDTH / 2)
-        label(top, 3, f"tap{tap}", min(xs) - 0.3, y - BUS_WIDTH / 2, min(xs) + 0.3, y + BUS_WIDTH / 2)
+        rect(top, METAL[3], min(xs) - 0.3, y - bus_width / 2, max(xs) + 0.3, y + bus_width / 2)
+        label(top, 3, f"tap{tap}", min(xs) - 0.3, y - bus_width / 2, min(xs) + 0.3, y + bus_width / 2)
+    return top
 
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUT))
+
+def main():
+    cell, pins = draw_switch_cell()
+    OUT.mkdir(parents=True, exist_ok=True)
+    for name, options in CORES.items():
+        top = draw_core(name, cell, pins, **options)
+        selection = db.SaveLayoutOptions()
+        selection.clear_cells()
+        selection.add_cell(top.cell_index())
+        layout.write(str(OUT / f"{name}.gds"), selection)
 
 
 if __name__ == "__main__":
