@@ -9,7 +9,7 @@ all: build
 
 include logic/logic.mk
 
-build: sequencer-cosim layout flow
+build: sequencer-cosim layout flow flow-diff
 
 # benches, one corner, no mismatch samples
 tone powerdown: build
