@@ -14,9 +14,12 @@ from model.measure.steps import (
     break_gaps,
     clock_edges,
     comb_thd,
+    differential,
     figures,
     first_period,
+    halves_ratio,
     step_delays,
+    step_means,
     turn_on_delays,
 )
 
@@ -521,6 +524,314 @@ def no_clock(folder):
                          ids=["truncated", "garbled", "no clock", "no file"])
 def test_cli_broken_input_fails(breakage, tmp_path):
     result = run([breakage(tmp_path)])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("steps: ")
+
+
+# eight-array core
+
+KICK_AT = 3e-9
+KICK_WIDTH = 0.4e-9
+
+# the clock's edges lie on the 5 ps lattice, so the steps differ in length by up to 5 ps; a column
+# that settles soon after its edge keeps that from its step means (below -140 dBc)
+LAG = 0.05e-9
+HALVES = ("p", "n")
+
+
+class DiffRecord:
+    """A run of the eight-array core: positive array a reads tap t of its state, its negative twin
+    on the same enable reads tap 15 - t, and any column may carry a triangular kick of known area
+    inside each step."""
+
+    def __init__(self, hd2_dbc=None, forward=()):
+        self.levels = tap_levels(hd2_dbc)
+        self.forward = set(forward)
+        self.on = {}
+        self.kick = {}
+        self.step = {}
+
+    def gate(self, array, edge):
+        return tap_of(max(edge - RELEASE, 0) + SHIFTS[array])
+
+    def tap(self, half, array, edge):
+        gate = self.gate(array, edge)
+        return gate if half == "p" or array in self.forward else 15 - gate
+
+    def level(self, half, array, edge):
+        return self.levels[self.tap(half, array, edge)] + self.step.get((half, array, edge), 0.0)
+
+    def turn_on(self, half, array, edge):
+        return self.on.get((half, array, edge), 0.9e-9)
+
+    def expected_gap(self, half, array, edge):
+        start = edge_times()[edge]
+        leaves = on_lattice(start + 0.4e-9) + RAMP * (1 - (self.levels[self.tap(half, array, edge)] + CONDUCTION_V) / VDD)
+        enters = (on_lattice(start + self.turn_on(half, array, edge))
+                  + RAMP * (self.levels[self.tap(half, array, edge + 1)] + CONDUCTION_V) / VDD)
+        return enters - leaves
+
+    def vectors(self):
+        edges = edge_times()
+        end = clock_starts()[-1] + PERIOD / 2
+        knots = {}
+
+        clock = [(0.0, 0.0)]
+        for start in clock_starts():
+            clock += [(start, 0.0), (start + 200e-12, VDD),
+                      (on_lattice(start + PERIOD / 2), VDD), (on_lattice(start + PERIOD / 2) + 200e-12, 0.0)]
+        knots["v(clk)"] = clock
+        for j in range(16):
+            knots[f"v(xcore.tap{j})"] = [(0.0, self.levels[j])]
+
+        for half in HALVES:
+            name = "xarray" if half == "p" else "xarrayn"
+            for a in range(4):
+                gates = {j: [(0.0, 0.0)] for j in range(16)}
+                enable = on_lattice(edges[ENABLE - 1] + 0.9e-9)
+                gates[self.gate(a, 0)] += [(enable, 0.0), (enable + RAMP, VDD)]
+                column = [(0.0, self.level(half, a, 0))]
+                for n in range(RELEASE, EDGES):
+                    leave = on_lattice(edges[n] + 0.4e-9)
+                    enter = on_lattice(edges[n] + self.turn_on(half, a, n))
+                    gates[self.gate(a, n)] += [(leave, VDD), (leave + RAMP, 0.0)]
+                    gates[self.gate(a, n + 1)] += [(enter, 0.0), (enter + RAMP, VDD)]
+                    middle = on_lattice(edges[n] + LAG)
+                    new = self.level(half, a, n + 1)
+                    column += [(middle - RAMP / 2, column[-1][1]), (middle + RAMP / 2, new)]
+                    area = self.kick.get((half, a, n), 0.0)
+                    if area:
+                        rise = on_lattice(edges[n] + KICK_AT)
+                        column += [(rise, new), (rise + KICK_WIDTH / 2, new + 2 * area / KICK_WIDTH),
+                                   (rise + KICK_WIDTH, new)]
+                for j in range(16):
+                    knots[f"v(xcore.{name}{a}.xgate{j}.gate)"] = sorted(gates[j])
+                knots[f"v(col{half}{a})"] = column
+
+        grid = sorted({0.0, end, *np.arange(0.0, end, 1e-9), *(t for points in knots.values() for t, _ in points)})
+        time = np.array(grid)
+        vectors = {"time": time}
+        for name, points in knots.items():
+            points = np.array(points + [(end, points[-1][1])])
+            vectors[name] = np.interp(time, points[:, 0], points[:, 1])
+        return vectors
+
+
+def step_gain(order):
+    # each column's step mean holds the old level for LAG
+    share = LAG / PERIOD
+    return abs(1 - share + share * np.exp(-2j * np.pi * order / STEPS))
+
+
+def comb_gain(order):
+    return abs(sum(np.exp(2j * np.pi * order * shift / STEPS) for shift in SHIFTS)) / 4
+
+
+AMPLITUDE = 0.109
+
+
+def test_antiphase_halves_read_clean():
+    result = figures(DiffRecord().vectors())
+
+    assert list(result) == ["comb_thd_dbc", "kicks_thd_dbc", "halves_ratio", "break_ns",
+                            "step_spread_ns", "switch_spread_ns"]
+    assert result["comb_thd_dbc"] < -200
+    assert result["kicks_thd_dbc"] < -130
+    assert result["halves_ratio"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_even_tap_error_cancels_in_the_difference():
+    record = DiffRecord(hd2_dbc=-50.0)
+    vectors = record.vectors()
+    t = vectors["time"]
+    positive = [vectors[f"v(colp{a})"] for a in range(4)]
+
+    # the positive comb alone keeps it
+    assert comb_thd(t, positive, period_of(vectors)) == pytest.approx(-56.18, abs=0.01)
+    assert figures(vectors)["comb_thd_dbc"] < -200
+
+
+def third_harmonic_kicks(record, half, hd3_dbc):
+    # the same kick on every column of one half at a step, so the comb does not null it
+    fundamental = 2 * AMPLITUDE * comb_gain(1) * step_gain(1)
+    size = fundamental * 10 ** (hd3_dbc / 20) * PERIOD
+    for n in range(EDGES):
+        for a in range(4):
+            record.kick[(half, a, n)] = size * np.cos(2 * np.pi * 3 * (n - RELEASE) / STEPS)
+
+
+@pytest.mark.parametrize("half", HALVES)
+def test_kick_area_reads_in_the_step_means(half):
+    record = DiffRecord()
+    third_harmonic_kicks(record, half, -60.0)
+    result = figures(record.vectors())
+
+    assert result["kicks_thd_dbc"] == pytest.approx(-60.0, abs=0.01)
+    # dead by the step's end, so the step-end figure does not see it
+    assert result["comb_thd_dbc"] < -200
+    assert result["halves_ratio"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_kicks_of_twice_the_area_read_6_db_higher():
+    readings = []
+    for hd3 in (-66.0, -66.0 + 20 * math.log10(2)):
+        record = DiffRecord()
+        third_harmonic_kicks(record, "n", hd3)
+        readings.append(figures(record.vectors())["kicks_thd_dbc"])
+    assert readings[1] - readings[0] == pytest.approx(6.02, abs=0.01)
+
+
+def test_kicks_of_both_halves_in_phase_cancel():
+    record = DiffRecord()
+    third_harmonic_kicks(record, "p", -60.0)
+    third_harmonic_kicks(record, "n", -60.0)
+    assert figures(record.vectors())["kicks_thd_dbc"] < -130
+
+
+@pytest.mark.parametrize("hd3_dbc", [-60.0, -50.0])
+def test_step_end_third_harmonic_of_one_half(hd3_dbc):
+    record = DiffRecord()
+    fundamental = 2 * AMPLITUDE * comb_gain(1)
+    for n in range(EDGES):
+        for a in range(4):
+            state = max(n - RELEASE, 0)
+            record.step[("p", a, n)] = fundamental * 10 ** (hd3_dbc / 20) * np.cos(2 * np.pi * 3 * state / STEPS)
+    result = figures(record.vectors())
+
+    assert result["comb_thd_dbc"] == pytest.approx(hd3_dbc, abs=0.01)
+    assert result["kicks_thd_dbc"] == pytest.approx(hd3_dbc, abs=0.05)
+
+
+def forward_ratio(array):
+    positive = sum(np.exp(2j * np.pi * shift / STEPS) for shift in SHIFTS)
+    return abs(positive - np.exp(2j * np.pi * SHIFTS[array] / STEPS)) / abs(positive)
+
+
+@pytest.mark.parametrize("array", range(4))
+def test_negative_array_read_forward_fails_the_ratio(array):
+    result = figures(DiffRecord(forward=[array]).vectors())
+
+    assert result["halves_ratio"] == pytest.approx(forward_ratio(array), abs=1e-9)
+    assert 0.70 < result["halves_ratio"] < 0.83
+
+
+def test_forward_ratios_span_the_known_range():
+    ratios = [forward_ratio(a) for a in range(4)]
+    assert min(ratios) == pytest.approx(0.706, abs=0.001)
+    assert max(ratios) == pytest.approx(0.828, abs=0.001)
+
+
+def test_swapped_halves_read_the_same_figures():
+    vectors = DiffRecord().vectors()
+    swapped = dict(vectors)
+    for a in range(4):
+        swapped[f"v(colp{a})"], swapped[f"v(coln{a})"] = vectors[f"v(coln{a})"], vectors[f"v(colp{a})"]
+    # the first period is found from array 0's gates, which both halves share
+    t = vectors["time"]
+    edges = period_of(vectors)
+    positive = [swapped[f"v(colp{a})"] for a in range(4)]
+    negative = [swapped[f"v(coln{a})"] for a in range(4)]
+    assert halves_ratio(t, positive, negative, edges) == pytest.approx(1.0, abs=1e-9)
+    same = [vectors[f"v(colp{a})"] for a in range(4)]
+    assert halves_ratio(t, same, same, edges) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("early, late", [(("n", 2), ("p", 1)), (("p", 1), ("n", 2))])
+def test_break_takes_least_gap_of_eight_columns(early, late):
+    record = DiffRecord()
+    record.on[(*early, RELEASE + 9)] = 0.6e-9
+    record.on[(*late, RELEASE + 20)] = 0.7e-9
+    result = figures(record.vectors())
+
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap(*early, RELEASE + 9), abs=1e-6)
+    assert 0.17 < result["break_ns"] < 0.22
+
+
+def test_overlap_of_a_negative_column_reads_negative():
+    record = DiffRecord()
+    record.on[("n", 2, RELEASE + 11)] = 0.2e-9
+    result = figures(record.vectors())
+
+    assert result["break_ns"] < 0
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap("n", 2, RELEASE + 11), abs=1e-6)
+
+
+def test_negative_gate_is_read_against_its_reversed_tap():
+    # gate 0 of a negative array carries tap 15, the top of the ladder
+    record = DiffRecord()
+    edge = next(n for n in FIRST if record.gate(3, n + 1) == 0)
+    record.on[("n", 3, edge)] = 0.6e-9
+    result = figures(record.vectors())
+
+    assert record.tap("n", 3, edge + 1) == 15
+    assert result["break_ns"] == pytest.approx(1e9 * record.expected_gap("n", 3, edge), abs=1e-6)
+
+
+def test_step_means_of_a_known_column():
+    record = DiffRecord()
+    record.kick[("p", 0, RELEASE + 4)] = 2e-12
+    vectors = record.vectors()
+    edges = period_of(vectors)
+    means = step_means(vectors["time"], vectors["v(colp0)"], edges)
+
+    old = np.array([record.level("p", 0, n) for n in FIRST])
+    new = np.array([record.level("p", 0, n + 1) for n in FIRST])
+    lengths = np.diff(edges)
+    expected = new + (old - new) * LAG / lengths
+    expected[4] += 2e-12 / lengths[4]
+    np.testing.assert_allclose(means, expected, rtol=0, atol=1e-12)
+
+
+def test_step_means_need_the_whole_period():
+    vectors = DiffRecord().vectors()
+    edges = period_of(vectors)
+    keep = vectors["time"] < edges[-1] - 1e-9
+    with pytest.raises(StepsError, match="whole period"):
+        step_means(vectors["time"][keep], vectors["v(colp0)"][keep], edges)
+
+
+def test_unequal_halves_raise():
+    with pytest.raises(StepsError, match="equal halves"):
+        differential([np.zeros(3)] * 4, [np.zeros(3)] * 3)
+
+
+@pytest.mark.parametrize("name", ["v(coln2)", "v(xcore.xarrayn1.xgate4.gate)"])
+def test_missing_negative_vector_raises(name):
+    vectors = DiffRecord().vectors()
+    del vectors[name]
+    with pytest.raises(RawFileError):
+        figures(vectors)
+
+
+def test_extracted_negative_gate_names_are_read():
+    record = DiffRecord()
+    record.on[("n", 1, RELEASE + 5)] = 0.65e-9
+    vectors = record.vectors()
+    extracted = {name.replace(".xgate", "_xgate").replace(".gate)", "_gate)"): value
+                 for name, value in vectors.items()}
+    assert "v(xcore.xarrayn1_xgate5_gate)" in extracted
+    assert figures(extracted) == figures(vectors)
+
+
+def test_cli_reads_the_eight_array_raw(tmp_path):
+    record = DiffRecord()
+    third_harmonic_kicks(record, "n", -60.0)
+    write_raw(tmp_path / "core_steps.raw", record.vectors())
+    result = run(SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == ["comb_thd_dbc", "kicks_thd_dbc", "halves_ratio", "break_ns",
+                             "step_spread_ns", "switch_spread_ns"]
+    assert float(printed["kicks_thd_dbc"]) == pytest.approx(-60.0, abs=0.01)
+    assert float(printed["halves_ratio"]) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_cli_garbled_eight_array_raw_fails(tmp_path):
+    path = write_raw(tmp_path / "whole.raw", DiffRecord().vectors())
+    (tmp_path / "core_steps.raw").write_bytes(path.read_bytes().replace(b"Variables:", b"Varables:", 1))
+    result = run(SIGNOFF_DIR=str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("steps: ")

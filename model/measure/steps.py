@@ -177,9 +177,56 @@ def step_delays(t, column, edges):
     return np.array(delays)
 
 
-def gate_vectors(vectors, array):
+def _integral_at(t, v, times):
+    # integral of the linear interpolation between time points, from t[0] to each of times
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    index = np.clip(np.searchsorted(t, times, side="right") - 1, 0, t.size - 2)
+    start = t[index]
+    value = np.interp(times, t, v)
+    return cumulative[index] + (times - start) * (v[index] + value) / 2
+
+
+def step_means(t, column, edges):
+    # a kick that dies within the step counts by its area
+    _check_period(edges)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise StepsError("the record does not hold the whole period")
+    integral = _integral_at(t, column, edges)
+    return np.diff(integral) / np.diff(edges)
+
+
+def differential(positive, negative):
+    if len(positive) != len(negative) or not positive:
+        raise StepsError(f"{len(positive)} positive and {len(negative)} negative columns, equal halves expected")
+    return (sum(positive) - sum(negative)) / len(positive)
+
+
+def differential_comb_thd(t, positive, negative, edges):
+    _check_period(edges)
+    samples = _at(t, differential(positive, negative), edges)
+    _check_steady(samples[0], samples[1:])
+    return thd_dbc(comb_amplitudes(samples[1:]))
+
+
+def kicks_thd(t, positive, negative, edges):
+    means = differential([step_means(t, column, edges) for column in positive],
+                         [step_means(t, column, edges) for column in negative])
+    return thd_dbc(comb_amplitudes(means))
+
+
+def halves_ratio(t, positive, negative, edges):
+    # 1 when the halves are antiphase; a negative array that reads its taps in forward order gives 0.71 to 0.83
+    _check_period(edges)
+    single = comb_amplitudes(_at(t, sum(positive) / len(positive), edges)[1:])[1]
+    if not single > 0:
+        raise StepsError("the positive comb sum has no fundamental")
+    both = comb_amplitudes(_at(t, differential(positive, negative), edges)[1:])[1]
+    return both / (2 * single)
+
+
+def gate_vectors(vectors, array, name="xarray"):
     # an extracted core names the gate net xarray0_xgate5_gate
-    return [find_vector(vectors, f"v(xcore.xarray{array}.xgate{j}.gate)", f"v(xcore.xarray{array}_xgate{j}_gate)")
+    return [find_vector(vectors, f"v(xcore.{name}{array}.xgate{j}.gate)", f"v(xcore.{name}{array}_xgate{j}_gate)")
             for j in range(TAPS)]
 
 
@@ -187,29 +234,60 @@ def tap_vectors(vectors):
     return [find_vector(vectors, f"v(xcore.tap{j})") for j in range(TAPS)]
 
 
-def figures(vectors):
+def _time(vectors):
     t = find_vector(vectors, "time")
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise StepsError("time is not increasing")
-    columns = [find_vector(vectors, f"v(col{a})") for a in range(ARRAYS)]
-    taps = tap_vectors(vectors)
-    gates = [gate_vectors(vectors, a) for a in range(ARRAYS)]
-    edges = first_period(t, find_vector(vectors, "v(clk)"), gates[0], taps)
+    return t
 
+
+def _timing(t, arrays, edges):
+    # arrays: (gates, taps seen by those gates, column) for each array
     gaps, spreads, switch_spreads = [], [], []
-    for a in range(ARRAYS):
-        gaps.append(np.min(break_gaps(t, gates[a], taps, edges)))
-        turn_on = turn_on_delays(t, gates[a], taps, edges)
+    for gates, taps, column in arrays:
+        gaps.append(np.min(break_gaps(t, gates, taps, edges)))
+        turn_on = turn_on_delays(t, gates, taps, edges)
         switch_spreads.append(np.max(turn_on) - np.min(turn_on))
-        delays = step_delays(t, columns[a], edges)
+        delays = step_delays(t, column, edges)
         spreads.append(np.max(delays) - np.min(delays))
-
     return {
-        "comb_thd_dbc": comb_thd(t, columns, edges),
         "break_ns": 1e9 * min(gaps),
         "step_spread_ns": 1e9 * max(spreads),
         "switch_spread_ns": 1e9 * max(switch_spreads),
     }
+
+
+def differential_figures(vectors):
+    t = _time(vectors)
+    positive = [find_vector(vectors, f"v(colp{a})") for a in range(ARRAYS)]
+    negative = [find_vector(vectors, f"v(coln{a})") for a in range(ARRAYS)]
+    taps = tap_vectors(vectors)
+    gates = [gate_vectors(vectors, a) for a in range(ARRAYS)]
+    negative_gates = [gate_vectors(vectors, a, "xarrayn") for a in range(ARRAYS)]
+    edges = first_period(t, find_vector(vectors, "v(clk)"), gates[0], taps)
+
+    # gate j of a negative array sits on tap 15 - j
+    arrays = [(gates[a], taps, positive[a]) for a in range(ARRAYS)]
+    arrays += [(negative_gates[a], taps[::-1], negative[a]) for a in range(ARRAYS)]
+
+    return {
+        "comb_thd_dbc": differential_comb_thd(t, positive, negative, edges),
+        "kicks_thd_dbc": kicks_thd(t, positive, negative, edges),
+        "halves_ratio": halves_ratio(t, positive, negative, edges),
+        **_timing(t, arrays, edges),
+    }
+
+
+def figures(vectors):
+    if "v(colp0)" in vectors:
+        return differential_figures(vectors)
+    t = _time(vectors)
+    columns = [find_vector(vectors, f"v(col{a})") for a in range(ARRAYS)]
+    taps = tap_vectors(vectors)
+    gates = [gate_vectors(vectors, a) for a in range(ARRAYS)]
+    edges = first_period(t, find_vector(vectors, "v(clk)"), gates[0], taps)
+    arrays = [(gates[a], taps, columns[a]) for a in range(ARRAYS)]
+    return {"comb_thd_dbc": comb_thd(t, columns, edges), **_timing(t, arrays, edges)}
 
 
 def main(arguments):
