@@ -10,6 +10,7 @@ import pytest
 from model.measure.rawfile import RawFileError, find_vector, read_raw
 from model.measure.spectrum import (
     SpectrumError,
+    differential_figures,
     fundamental_mv,
     fundamental_track,
     harmonic_amplitudes,
@@ -325,6 +326,165 @@ def test_cli_bad_release_fails(environment):
         "no output vector", "no file"])
 def test_cli_broken_input_fails(breakage, tmp_path):
     result = run([breakage(tmp_path)])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("spectrum: ")
+
+
+# pseudo-differential output
+
+def halves(t, harmonics=None, negative_gain=1.0, common=0.0):
+    """outp and outn about the common level: odd orders change sign between the halves, even
+    orders do not, as half a period's delay makes them; harmonics maps an order to its dBc in
+    each half."""
+    positive = np.full_like(t, CENTRE) + common * np.sin(OMEGA * t)
+    negative = np.full_like(t, CENTRE) + common * np.sin(OMEGA * t)
+    positive += AMPLITUDE * np.sin(OMEGA * t)
+    negative -= negative_gain * AMPLITUDE * np.sin(OMEGA * t)
+    for order, dbc in (harmonics or {}).items():
+        wave = AMPLITUDE * 10 ** (dbc / 20) * np.sin(order * OMEGA * t + 0.7 * order)
+        positive += wave
+        negative += wave * (-1) ** order
+    return positive, negative
+
+
+def test_difference_keeps_odd_and_cancels_even_orders():
+    t = uneven_grid(1e-6, 0.2e-9)
+    positive, negative = halves(t, {2: -50.0, 3: -60.0, 5: -66.0, 7: -70.0, 4: -55.0})
+    result = differential_figures(t, positive, negative, 20e-9)
+
+    assert result["fundamental_mv"] == pytest.approx(168.0, rel=1e-3)
+    assert result["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert result["hd5_dbc"] == pytest.approx(-66.0, abs=0.1)
+    assert result["hd7_dbc"] == pytest.approx(-70.0, abs=0.1)
+    assert result["hd2_dbc"] < -100
+    expected = 10 * math.log10(10 ** -6.0 + 10 ** -6.6 + 10 ** -7.0)
+    assert result["thd_dbc"] == pytest.approx(expected, abs=0.05)
+    assert result["cm_fundamental_mv"] < 1e-6
+
+
+def test_unequal_halves_leave_even_orders_and_common_mode():
+    t = uneven_grid(1e-6, 0.2e-9)
+    positive, negative = halves(t, negative_gain=0.9)
+    negative += AMPLITUDE * 1e-3 * np.sin(2 * OMEGA * t)
+    result = differential_figures(t, positive, negative, 20e-9)
+
+    # 1.9 times the single amplitude in the difference, 0.05 times in the common mode
+    assert result["fundamental_mv"] == pytest.approx(1.9 * 84.0, rel=1e-3)
+    assert result["cm_fundamental_mv"] == pytest.approx(0.05 * 84.0, rel=1e-3)
+    assert result["hd2_dbc"] == pytest.approx(-60.0 - 20 * math.log10(1.9), abs=0.1)
+
+
+def test_common_mode_fundamental_is_not_in_the_difference():
+    t = uneven_grid(1e-6, 0.2e-9)
+    positive, negative = halves(t, common=0.01)
+    result = differential_figures(t, positive, negative, 20e-9)
+
+    assert result["cm_fundamental_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert result["fundamental_mv"] == pytest.approx(168.0, rel=1e-3)
+
+
+def test_swapped_halves_read_the_same():
+    t = uneven_grid(1e-6, 0.2e-9)
+    positive, negative = halves(t, {3: -60.0, 7: -72.0}, negative_gain=0.95)
+    forward = differential_figures(t, positive, negative, 20e-9)
+    swapped = differential_figures(t, negative, positive, 20e-9)
+
+    for name in forward:
+        assert swapped[name] == pytest.approx(forward[name], abs=1e-9)
+
+
+@pytest.mark.parametrize("orders", [(28, 32), (32, 28)])
+def test_differential_spur_takes_largest(orders):
+    t = uneven_grid(1e-6, 0.1e-9)
+    positive, negative = halves(t)
+    larger, smaller = orders
+    # on outp alone, so each reads 6 dB lower against the doubled fundamental
+    positive += AMPLITUDE * 10 ** (-46.0 / 20) * np.sin(larger * OMEGA * t)
+    positive += AMPLITUDE * 10 ** (-52.0 / 20) * np.sin(smaller * OMEGA * t)
+    result = differential_figures(t, positive, negative, 20e-9)
+
+    assert result["spur_dbc"] == pytest.approx(-46.0 - 20 * math.log10(2), abs=0.1)
+
+
+def test_differential_wakeup():
+    t = uneven_grid(2.2e-6, 1e-9)
+    positive = CENTRE + switched_cosine(t, 700e-9)
+    negative = CENTRE - switched_cosine(t, 700e-9)
+
+    assert differential_figures(t, positive, negative, 100e-9)["wakeup_us"] == pytest.approx(1.1, abs=0.003)
+
+
+def test_differential_halves_of_unequal_length_raise():
+    t = uneven_grid(1e-6, 0.2e-9)
+    positive, negative = halves(t)
+    with pytest.raises(SpectrumError):
+        differential_figures(t, positive, negative[:-1], 20e-9)
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: tone_diff case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    lines += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
+    lines += ["Binary:"]
+    data = np.stack([vectors[name] for name in names], axis=1).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
+    return path
+
+
+def differential_case(folder, name="tone_diff.raw"):
+    t = uneven_grid(1.02e-6, 0.2e-9)
+    positive, negative = halves(t, {3: -60.0, 2: -50.0})
+    return write_raw(folder / name, {"time": t, "v(outp)": positive, "v(outn)": negative})
+
+
+def test_cli_differential_in_signoff_dir(tmp_path):
+    differential_case(tmp_path)
+    result = run(SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    figures = parsed(result.stdout)
+    assert list(figures) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "hd5_dbc", "hd7_dbc", "spur_dbc",
+                             "fundamental_mv", "cm_fundamental_mv", "wakeup_us"]
+    assert figures["fundamental_mv"] == pytest.approx(168.0, rel=1e-3)
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["hd2_dbc"] < -100
+
+
+def test_cli_single_ended_raw_beside_is_not_read(tmp_path):
+    differential_case(tmp_path)
+    (tmp_path / "tone.raw").write_bytes(BINARY.read_bytes())
+    result = run(SIGNOFF_DIR=str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "cm_fundamental_mv" in parsed(result.stdout)
+
+
+def without_outn(folder):
+    t = uneven_grid(1.02e-6, 0.2e-9)
+    positive, _ = halves(t)
+    return write_raw(folder / "tone_diff.raw", {"time": t, "v(outp)": positive})
+
+
+def garbled_differential(folder):
+    path = differential_case(folder, "whole.raw")
+    broken = folder / "tone_diff.raw"
+    broken.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:", 1))
+    return broken
+
+
+def truncated_differential(folder):
+    path = differential_case(folder, "whole.raw")
+    broken = folder / "tone_diff.raw"
+    broken.write_bytes(path.read_bytes()[:-24])
+    return broken
+
+
+@pytest.mark.parametrize("breakage", [without_outn, garbled_differential, truncated_differential],
+                         ids=["no outn", "garbled", "truncated"])
+def test_cli_broken_differential_input_fails(breakage, tmp_path):
+    breakage(tmp_path)
+    result = run(SIGNOFF_DIR=str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("spectrum: ")

@@ -135,6 +135,25 @@ def figures(t, v, t_release):
     }
 
 
+def differential_figures(t, positive, negative, t_release):
+    t, positive = _checked(t, positive)
+    t, negative = _checked(t, negative)
+    difference = positive - negative
+    amplitudes = harmonic_amplitudes(t, difference)
+    common = harmonic_amplitudes(t, (positive + negative) / 2)
+    return {
+        "thd_dbc": thd_dbc(amplitudes),
+        "hd2_dbc": hd_dbc(amplitudes, 2),
+        "hd3_dbc": hd_dbc(amplitudes, 3),
+        "hd5_dbc": hd_dbc(amplitudes, 5),
+        "hd7_dbc": hd_dbc(amplitudes, 7),
+        "spur_dbc": spur_dbc(amplitudes),
+        "fundamental_mv": fundamental_mv(amplitudes),
+        "cm_fundamental_mv": fundamental_mv(common),
+        "wakeup_us": wakeup_us(t, difference, t_release),
+    }
+
+
 def _release():
     text = os.environ.get("BEITONE_RELEASE_S")
     if text is None:
@@ -148,9 +167,22 @@ def _release():
     return value
 
 
+def _default_raw():
+    # tone_diff writes a raw file of its own name
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and os.path.exists(os.path.join(folder, "tone_diff.raw")):
+        return "tone_diff.raw"
+    return "tone.raw"
+
+
 def main(arguments):
-    vectors = read_raw(raw_path(arguments, "tone.raw", SpectrumError))
+    vectors = read_raw(raw_path(arguments, _default_raw(), SpectrumError))
     t = find_vector(vectors, "time")
+    if "v(outp)" in vectors or "outp" in vectors:
+        positive = find_vector(vectors, "v(outp)", "outp")
+        negative = find_vector(vectors, "v(outn)", "outn")
+        print_figures(differential_figures(t, positive, negative, _release()), SpectrumError)
+        return
     v = find_vector(vectors, "v(out)", "out")
     print_figures(figures(t, v, _release()), SpectrumError)
 
