@@ -89,7 +89,7 @@ build/layout/core.gds build/layout/core_diff.gds &: layout/core.py model/ladder.
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py
 
-# tests, then sign-off of every configuration
+# tests, then sign-off of every configuration, each run's CPU time in build/cpu
 test: unit signoff
 
 unit:
@@ -98,10 +98,12 @@ unit:
 signoff: build
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/cpu
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+		/usr/bin/time -f "$$config %U s user %S s system" -o build/cpu/$$(basename $$config .toml).txt \
+			signoff run $$config || status=1; \
+	done; echo "== CPU time of each signoff run"; cat build/cpu/*.txt; exit $$status
 
 clean:
 	rm -rf build
