@@ -89,6 +89,13 @@ build/layout/core.gds build/layout/core_diff.gds &: layout/core.py model/ladder.
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/core.py
 
+# wire in series with each ladder segment between its taps' read-out points, from the rc extraction.
+# WIRE_OHM in model/ladder.py and MID_WIDTH in layout/core.py are taken from it.
+.PHONY: wire-ohm
+wire-ohm: build/layout/core.gds
+	signoff extract signoff/core.toml core -j 2
+	$(PYTHON) layout/wire_ohm.py build/extracted/core.spice
+
 # tests, then sign-off of every configuration
 test: unit signoff
 

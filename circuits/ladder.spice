@@ -17,36 +17,36 @@ xswitch nswitch bias_en refl vssa sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=
 * each half is shortened for its own two heads at 27 C, and by half of the wire in series with its segment
 * between the read-out points of its two taps (wire_ohm in model/ladder.py, from an rc extraction of the core)
 * python3 model/ladder.py prints these lengths
-* w = 11u keeps segment 1 at 0.29% sigma with halves of 1.160u
-xseg1a tap0 mid1 vssa rppd w=11u l=1.160u
-xseg1b mid1 tap1 vssa rppd w=11u l=1.160u
-xseg2a tap1 mid2 vssa rppd w=11u l=4.105u
-xseg2b mid2 tap2 vssa rppd w=11u l=4.105u
-xseg3a tap2 mid3 vssa rppd w=11u l=6.880u
-xseg3b mid3 tap3 vssa rppd w=11u l=6.880u
-xseg4a tap3 mid4 vssa rppd w=11u l=9.315u
-xseg4b mid4 tap4 vssa rppd w=11u l=9.315u
-xseg5a tap4 mid5 vssa rppd w=11u l=11.345u
-xseg5b mid5 tap5 vssa rppd w=11u l=11.345u
-xseg6a tap5 mid6 vssa rppd w=11u l=12.835u
-xseg6b mid6 tap6 vssa rppd w=11u l=12.835u
-xseg7a tap6 mid7 vssa rppd w=11u l=13.770u
-xseg7b mid7 tap7 vssa rppd w=11u l=13.770u
-xseg8a tap7 mid8 vssa rppd w=11u l=14.060u
-xseg8b mid8 tap8 vssa rppd w=11u l=14.060u
-xseg9a tap8 mid9 vssa rppd w=11u l=13.750u
-xseg9b mid9 tap9 vssa rppd w=11u l=13.750u
-xseg10a tap9 mid10 vssa rppd w=11u l=12.845u
-xseg10b mid10 tap10 vssa rppd w=11u l=12.845u
-xseg11a tap10 mid11 vssa rppd w=11u l=11.335u
-xseg11b mid11 tap11 vssa rppd w=11u l=11.335u
-xseg12a tap11 mid12 vssa rppd w=11u l=9.330u
-xseg12b mid12 tap12 vssa rppd w=11u l=9.330u
-xseg13a tap12 mid13 vssa rppd w=11u l=6.870u
-xseg13b mid13 tap13 vssa rppd w=11u l=6.870u
-xseg14a tap13 mid14 vssa rppd w=11u l=4.120u
-xseg14b mid14 tap14 vssa rppd w=11u l=4.120u
-xseg15a tap14 mid15 vssa rppd w=11u l=1.155u
-xseg15b mid15 tap15 vssa rppd w=11u l=1.155u
+* w = 11u keeps segment 1 at 0.28% sigma with halves of 1.240u
+xseg1a tap0 mid1 vssa rppd w=11u l=1.240u
+xseg1b mid1 tap1 vssa rppd w=11u l=1.240u
+xseg2a tap1 mid2 vssa rppd w=11u l=4.220u
+xseg2b mid2 tap2 vssa rppd w=11u l=4.220u
+xseg3a tap2 mid3 vssa rppd w=11u l=7.000u
+xseg3b mid3 tap3 vssa rppd w=11u l=7.000u
+xseg4a tap3 mid4 vssa rppd w=11u l=9.465u
+xseg4b mid4 tap4 vssa rppd w=11u l=9.465u
+xseg5a tap4 mid5 vssa rppd w=11u l=11.505u
+xseg5b mid5 tap5 vssa rppd w=11u l=11.505u
+xseg6a tap5 mid6 vssa rppd w=11u l=13.030u
+xseg6b mid6 tap6 vssa rppd w=11u l=13.030u
+xseg7a tap6 mid7 vssa rppd w=11u l=13.970u
+xseg7b mid7 tap7 vssa rppd w=11u l=13.970u
+xseg8a tap7 mid8 vssa rppd w=11u l=14.285u
+xseg8b mid8 tap8 vssa rppd w=11u l=14.285u
+xseg9a tap8 mid9 vssa rppd w=11u l=13.970u
+xseg9b mid9 tap9 vssa rppd w=11u l=13.970u
+xseg10a tap9 mid10 vssa rppd w=11u l=13.030u
+xseg10b mid10 tap10 vssa rppd w=11u l=13.030u
+xseg11a tap10 mid11 vssa rppd w=11u l=11.505u
+xseg11b mid11 tap11 vssa rppd w=11u l=11.505u
+xseg12a tap11 mid12 vssa rppd w=11u l=9.465u
+xseg12b mid12 tap12 vssa rppd w=11u l=9.465u
+xseg13a tap12 mid13 vssa rppd w=11u l=7.000u
+xseg13b mid13 tap13 vssa rppd w=11u l=7.000u
+xseg14a tap13 mid14 vssa rppd w=11u l=4.220u
+xseg14b mid14 tap14 vssa rppd w=11u l=4.220u
+xseg15a tap14 mid15 vssa rppd w=11u l=1.240u
+xseg15b mid15 tap15 vssa rppd w=11u l=1.240u
 
 .ends ladder

@@ -13,8 +13,8 @@ from model import ladder  # noqa: E402
 OUT = ROOT / "build" / "layout"
 
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 GRID = 0.005
 CUT = 0.19
 
@@ -26,11 +26,32 @@ CUT_PITCH = 0.48
 WIDTH = ladder.WIDTH_UM
 PITCH = WIDTH + 1.0
 
-# head stubs narrower than the body leave room for the tap read-out between them;
-# straps and mids carry the ladder current, so they are wide
-HEAD_STUB = 8.0
-STRAP = 4.0
-STRAP_PITCH = 4.5
+# The straps carry the ladder current, and each segment's compensation holds only at the extracted
+# sheet resistance, so the wire in series with a segment is short, wide and on several metals in
+# parallel. Metal 1 runs on past each head for twelve rows of via1 beside the contact bar, the columns
+# under the heads are metals 2 to 5, and the straps and mids are metals 3 to 5, so that the metal 2
+# stubs and read-outs can pass under the straps.
+HEAD_EXT = 5.8
+COLUMN = 10.0
+COLUMN_METALS = (2, 3, 4, 5)
+STRAP_METALS = MID_METALS = (3, 4, 5)
+GAP = 1.0
+
+# metal 2 would add the most capacitance to the mid nets, which raises the tone's HD2 at ss_cold,
+# while the coupling between neighbouring mids lowers it, so they sit at the wide-metal space
+MID_GAP = 0.6
+
+# Metals 2 to 5 spread alike over the corners, so each mid's width sets the metal in series with
+# its segment to the same fraction of the segment's resistance, and a change of sheet resistance
+# moves every tap by the same fraction. The widths come from the rc extraction (layout/wire_ohm.py).
+MID_WIDTH = {0: 7.4, 1: 9.45, 2: 12.7, 3: 16.0, 4: 6.9, 5: 12.75, 6: 7.95, 7: 8.7,
+             8: 7.1, 9: 9.65, 10: 8.75, 11: 9.25, 12: 8.85, 13: 11.95, 14: 12.05}
+
+CHAIN_TRACK = 9.0
+
+# the end straps carry the ladder current to the end resistors alone, where wire only adds to the 5%
+# ends, so they are narrow to keep short the metal 2 of the chain columns that pass under them
+END_TRACK = 2.0
 
 # mirrored pair of row positions (14 - k, 15 + k) for each segment. Neighbouring segments take
 # neighbouring pairs, so the current crosses the row between taps in short straps. The long wire
@@ -166,12 +187,22 @@ def resistor_length(kind, j):
     return ladder.half_length_um(j) if kind == "half" else ladder.end_length_um()
 
 
+def strap_kind(name, a, b):
+    # adjacent halves share one plate right under their heads; the end straps take the track
+    # nearest the row, so taps 0 and 15 are read close under their heads
+    if name in ("tap0", f"tap{ladder.SEGMENTS}"):
+        return "end"
+    return "plate" if abs(a - b) == 1 else "chain"
+
+
 def strap_tracks(straps):
     tracks, ends = {}, []
     for name, a, b in sorted(straps, key=lambda strap: min(strap[1:])):
+        if strap_kind(name, a, b) != "chain":
+            continue
         low, high = min(a, b), max(a, b)
         for t, end in enumerate(ends):
-            if low > end + 1:
+            if low > end:
                 ends[t] = high
                 break
         else:
@@ -192,14 +223,43 @@ def sense_position(name, a, b):
     return low + 0.5 + ((high - low - 1) // 2)
 
 
-def draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends):
+def stack(cell, metals, x1, y1, x2, y2):
+    for level in metals:
+        rect(cell, METAL[level], x1, y1, x2, y2)
+
+
+def via_block(cell, metals, box):
+    for level in range(min(metals), max(metals)):
+        cut_array(cell, level, box)
+
+
+def head_vias(top, head, x, downward):
+    """Metal 1 past the head, and via1 to via4 arrays over it."""
+    if downward:
+        zone = db.DBox(x - COLUMN / 2, head.bottom - HEAD_EXT, x + COLUMN / 2, head.bottom)
+        rect(top, METAL[1], head.left, zone.bottom, head.right, head.top)
+    else:
+        zone = db.DBox(x - COLUMN / 2, head.top, x + COLUMN / 2, head.top + HEAD_EXT)
+        rect(top, METAL[1], head.left, head.bottom, head.right, zone.top)
+    rect(top, METAL[2], zone.left, zone.bottom, zone.right, zone.top)
+    cut_array(top, 1, zone)
+    via_block(top, COLUMN_METALS, zone)
+
+
+def draw_ladder(top, x_of, floor_y, bus_y, bus_width, bus_ends):
     positions, straps, mids = chain()
     tracks = strap_tracks(straps)
     senses = [sense_position(*strap) for strap in straps]
     if len(set(senses)) != len(senses):
         raise RuntimeError(f"two taps are read at one place: {senses}")
     longest = max(resistor_length(*positions[p]) for p in positions)
-    centre_y = strap_top + 1.5 + longest / 2 + 0.43
+
+    # strap tracks from the bus up: the chain tracks, the end track, then the heads' columns
+    chain_count = max(tracks.values()) + 1
+    track_y = {t: floor_y + (chain_count - 1 - t) * (CHAIN_TRACK + GAP) for t in range(chain_count)}
+    end_y = floor_y + chain_count * (CHAIN_TRACK + GAP)
+    zone_bottom = end_y + END_TRACK + GAP
+    centre_y = zone_bottom + 0.5 + HEAD_EXT + 0.43 + longest / 2
     heads = {}
 
     # resistors, bodies centred on one line
@@ -213,37 +273,64 @@ def draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends):
         heads[p] = [db.DBox(box.left + x, box.bottom + y, box.right + x, box.top + y) for box in m1]
 
     # straps below the row, each tap read out to its bus line
+    def track_of(name, a, b):
+        kind = strap_kind(name, a, b)
+        if kind == "plate":
+            return zone_bottom, zone_bottom
+        if kind == "end":
+            return end_y, end_y + END_TRACK
+        bottom = track_y[tracks[name]]
+        return bottom, bottom + CHAIN_TRACK
+
+    def span(a, b):
+        return min(x_of(a), x_of(b)) - COLUMN / 2, max(x_of(a), x_of(b)) + COLUMN / 2
+
     for name, a, b in straps:
-        t = tracks[name]
-        y_top = strap_top - t * STRAP_PITCH
-        y_bottom = y_top - STRAP
-        left, right = min(x_of(a), x_of(b)) - HEAD_STUB / 2, max(x_of(a), x_of(b)) + HEAD_STUB / 2
-        rect(top, METAL[3], left, y_bottom, right, y_top)
+        kind = strap_kind(name, a, b)
+        left, right = span(a, b)
+        bottom, top_y = track_of(name, a, b)
+        if kind == "plate":
+            stack(top, COLUMN_METALS, left, zone_bottom, right, min(heads[p][0].top for p in (a, b)))
+        else:
+            stack(top, STRAP_METALS, left, bottom, right, top_y)
         for p in (a, b):
             head = heads[p][0]
-            stub = db.DBox(x_of(p) - HEAD_STUB / 2, y_bottom, x_of(p) + HEAD_STUB / 2, head.top)
-            rect(top, METAL[2], stub.left, stub.bottom, stub.right, stub.top)
-            cut_array(top, 1, db.DBox(stub.left, head.bottom, stub.right, head.top), inset=0.05)
-            cut_array(top, 2, db.DBox(stub.left, y_bottom, stub.right, y_top))
+            x = x_of(p)
+            head_vias(top, head, x, downward=True)
+
+            # a column keeps all four metals down to its own track unless another strap crosses
+            # its way; then metal 2 alone passes under that strap
+            crossed = kind != "plate" and any(
+                other != name and strap_kind(other, c, d) != "plate"
+                and span(c, d)[0] < x < span(c, d)[1] and track_of(other, c, d)[0] > bottom
+                for other, c, d in straps)
+            if crossed:
+                stack(top, STRAP_METALS, x - COLUMN / 2, zone_bottom, x + COLUMN / 2, head.top)
+                rect(top, METAL[2], x - COLUMN / 2, bottom, x + COLUMN / 2, head.top)
+                via_block(top, COLUMN_METALS, db.DBox(x - COLUMN / 2, bottom, x + COLUMN / 2, top_y))
+            else:
+                stack(top, COLUMN_METALS, x - COLUMN / 2, bottom, x + COLUMN / 2, head.top)
         x = x_of(sense_position(name, a, b))
         tap = int(name[3:])
-        rect(top, METAL[2], x - 0.25, bus_y(tap) - bus_width / 2, x + 0.25, y_top)
-        cut_array(top, 2, db.DBox(x - 0.25, y_bottom, x + 0.25, y_top))
+        if kind == "chain":
+            rect(top, METAL[2], x - 0.25, bus_y(tap) - bus_width / 2, x + 0.25, top_y)
+            cut_array(top, 2, db.DBox(x - 0.25, bottom, x + 0.25, top_y))
+        else:
+            rect(top, METAL[2], x - 0.25, bus_y(tap) - bus_width / 2, x + 0.25, bottom + 0.5)
         via_stack(top, x, bus_y(tap), 2, 3)
         bus_ends[tap].append(x)
 
-    # mids above the row, pair k on track k
-    mid_base = centre_y + longest / 2 + 0.43 + 1.5
-    for name, k, (a, b) in mids:
-        y_bottom = mid_base + k * STRAP_PITCH
-        y_top = y_bottom + STRAP
-        rect(top, METAL[3], x_of(a) - HEAD_STUB / 2, y_bottom, x_of(b) + HEAD_STUB / 2, y_top)
+    # mids above the row, pair k on track k, the inner pairs below the outer ones
+    mid_base = centre_y + longest / 2 + 0.43 + HEAD_EXT + GAP
+    y_bottom = mid_base
+    for name, k, (a, b) in sorted(mids, key=lambda mid: mid[1]):
+        y_top = y_bottom + MID_WIDTH[k]
+        stack(top, MID_METALS, x_of(a) - COLUMN / 2, y_bottom, x_of(b) + COLUMN / 2, y_top)
         for p in (a, b):
             head = heads[p][1]
-            stub = db.DBox(x_of(p) - HEAD_STUB / 2, head.bottom, x_of(p) + HEAD_STUB / 2, y_top)
-            rect(top, METAL[2], stub.left, stub.bottom, stub.right, stub.top)
-            cut_array(top, 1, db.DBox(stub.left, head.bottom, stub.right, head.top), inset=0.05)
-            cut_array(top, 2, db.DBox(stub.left, y_bottom, stub.right, y_top))
+            head_vias(top, head, x_of(p), downward=False)
+            stack(top, MID_METALS, x_of(p) - COLUMN / 2, head.bottom, x_of(p) + COLUMN / 2, y_top)
+        y_bottom = y_top + MID_GAP
 
     # dummies, heads tied to a substrate tap outside the row
     for p in DUMMIES:
@@ -280,10 +367,10 @@ def draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends):
     # refh on the top end resistor
     head = heads[END_TOP][1]
     x = x_of(END_TOP)
-    rect(top, METAL[2], x - HEAD_STUB / 2, head.bottom, x + HEAD_STUB / 2, head.top + 2.0)
-    cut_array(top, 1, db.DBox(x - HEAD_STUB / 2, head.bottom, x + HEAD_STUB / 2, head.top), inset=0.05)
+    rect(top, METAL[2], x - COLUMN / 2, head.bottom, x + COLUMN / 2, head.top + 2.0)
+    cut_array(top, 1, db.DBox(x - COLUMN / 2, head.bottom, x + COLUMN / 2, head.top), inset=0.05)
     label(top, 2, "refh", x - 1.0, head.top + 1.0, x + 1.0, head.top + 2.0)
-    return mid_base + len(mids) * STRAP_PITCH
+    return y_bottom
 
 
 # switch cell
@@ -483,11 +570,6 @@ def draw_switch_row(top, cell, pins, arrays, bus_y, bus_ends):
     return row_width
 
 
-def strap_count():
-    _, straps, _ = chain()
-    return max(strap_tracks(straps).values()) + 1
-
-
 def draw_core(name, cell, pins, arrays, bus_width, bus_pitch):
     top = layout.create_cell(name)
     bus_ends = {tap: [] for tap in range(TAPS)}
@@ -496,14 +578,14 @@ def draw_core(name, cell, pins, arrays, bus_width, bus_pitch):
         return snap(pins["height"] + 2.0 + tap * bus_pitch)
 
     row_width = draw_switch_row(top, cell, pins, arrays, bus_y, bus_ends)
-    strap_top = bus_y(TAPS - 1) + 2.0 + strap_count() * STRAP_PITCH
+    floor_y = bus_y(TAPS - 1) + bus_width / 2 + 2.0
     ladder_width = (DUMMIES[1] - DUMMIES[0] + 1) * PITCH
     offset = snap((row_width - ladder_width) / 2)
 
     def x_of(p):
         return offset + (p - DUMMIES[0]) * PITCH + PITCH / 2
 
-    draw_ladder(top, x_of, strap_top, bus_y, bus_width, bus_ends)
+    draw_ladder(top, x_of, floor_y, bus_y, bus_width, bus_ends)
 
     # tap bus
     for tap, xs in bus_ends.items():

@@ -10,15 +10,14 @@ GRID_UM = 0.005
 BODY_OHM_PER_UM = 23.610
 HEADS_OHM = 6.375
 
-# wire in series with each segment between the read-out points of its two taps (straps, mids, head
-# stubs, via arrays and head contacts), in ohm. Taken from the rc extraction of the core as drawn with
-# these lengths (signoff extract, parasitics = "rc") and solved at dc: the drop between the two tap
-# nodes less the drops across the segment's two rppd, per ampere. Magic uses the typical values of the
-# kit's ihp-sg13g2-extract.tech (110 mohm/sq on metal 1, 88 on metals 2 and 3, 9 ohm a via cut, 15 ohm
-# a contact). The drawing before the compensation gave the same figures within 0.005 ohm.
+# wire in series with each segment between the read-out points of its two taps (head vias, columns,
+# straps, mids and head contacts), in ohm, as layout/wire_ohm.py solves it at dc from the rc extraction
+# of the core drawn with these lengths (signoff extract, parasitics = "rc"). Magic uses the typical
+# values of the kit's ihp-sg13g2-extract.tech (110 mohm/sq on metal 1, 88 on metals 2 to 5, 9 ohm a via
+# cut, 15 ohm a contact). A drawing with the lengths from these figures gives them again within 0.001 ohm.
 WIRE_OHM = {
-    1: 6.175, 2: 8.247, 3: 8.911, 4: 10.739, 5: 11.272, 6: 13.122, 7: 13.415, 8: 14.877,
-    9: 14.356, 10: 12.495, 11: 11.800, 12: 9.965, 13: 9.440, 14: 7.621, 15: 6.538,
+    1: 2.422, 2: 2.820, 3: 3.181, 4: 3.500, 5: 3.765, 6: 3.965, 7: 4.087, 8: 4.126,
+    9: 4.085, 10: 3.964, 11: 3.767, 12: 3.501, 13: 3.181, 14: 2.813, 15: 2.425,
 }
 
 # the extraction counts the head contacts, and the kit model then takes them off each head
