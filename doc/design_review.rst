@@ -181,7 +181,7 @@ The signed-off macro was reviewed on its extracted runs before the later work wa
 Later work
 ----------
 
-The pseudo-differential output and the 3.3 V variant were reviewed by reading and hand calculation before any of either was built, against the requirements and the figures of the signed-off macro. The cases below stand until the work that covers each one is built, and none of them is covered yet.
+The pseudo-differential output and the 3.3 V variant were reviewed by reading and hand calculation before any of either was built, against the requirements and the figures of the signed-off macro. The first cases are from that reading. The pseudo-differential output has since been built as a macro of its own, beitone_diff, and its cases are in the next section. The cases of the 3.3 V variant stand until the variant is built.
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +194,11 @@ The pseudo-differential output and the 3.3 V variant were reviewed by reading an
    * - In single-ended mode the negative arrays would still switch if they shared the 64 enables. That puts 32 more kick coincidences a period on the taps that the positive columns read, which the comb does not null, into powered-down buffers whose floating tails can triple the column capacitance, and raises the fixed HD3 toward -73 dBc.
      - medium
      - The negative arrays get 64 enables of their own on the same gated clock, ANDed with a synchronised bias_en_n, so they never switch while diff is low. The gating stays out of the switch cell.
-     - tone in single-ended mode with the eight-array core; the sequencer's Verilator bench with the negative enables held low while diff is low
+     - superseded: beitone_diff is a macro of its own with no single-ended mode, and beitone keeps its four arrays and its locked rows (next section)
    * - A differential budget that treats each half's HD2 as systematic is optimistic. Each half's random HD2 is about -77 dBc rms, mostly from the buffers' step error, and the random parts of the two halves add, so the difference reads about -80 dBc for a typical draw and -75 dBc for the worst of 16.
      - medium
      - The differential even harmonics are budgeted from the halves' random HD2, and the model draws the two halves on their own.
-     - tone_diff at every corner and over a fixed-seed mismatch run at tt; the model's differential yield
+     - tone_diff at every corner (signoff/beitone_diff.toml); the fixed-seed mismatch run and the model's differential yield are not built yet and stand in signoff/pending
    * - In the 3.3 V variant, a bias_en taken straight from the 1.2 V sequencer leaves every PMOS clamp of the 3.3 V bias and buffers on, so nothing runs. Shifting bias_en for the whole macro instead puts 3.3 V on the 1.2 V end switch.
      - high
      - One level shifter for bias_en, low while pd is high, and every device on the 3.3 V side an hv device, the end switch included.
@@ -211,3 +211,65 @@ The pseudo-differential output and the 3.3 V variant were reviewed by reading an
      - high
      - CI is budgeted in CPU minutes, each new netlist's tone run is timed at ss_cold before its corner and sample counts are fixed, and sweeps beyond the rows are make targets with recorded results.
      - CPU time of .ci/run in the README, for each of the later works
+
+Pseudo-differential macro
+-------------------------
+
+The plan for the pseudo-differential output was read a second time once runs of the signed-off core with its wire resistors scaled, a small charge-sharing computation and a copy of the whole circuit with the negative half added were to hand. The first cases below come from those runs, the later ones from a reading of the plan for a macro of its own. Each row names the run that covers it here. Rows whose cover is not built yet say so, and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The straps' compensation held only at the extracted wire. Magic takes each metal's typical sheet at 27 C, while the process specification puts Metal1 at 85 to 135 mOhm/sq and Metal2 to Metal5 at 73 to 103 mOhm/sq, with about 3500 ppm/K, so the wire lies between 0.6 and 1.65 times the extracted value. With the signed-off core's wire resistors scaled, the tap levels read -77.1 dBc of comb THD at ff_hot with 1.64, and -80.3 dBc at ss_cold with 0.6.
+     - medium
+     - The ladder of both cores is drawn again with the wire in series with each segment at most a quarter of before, and the compensation of the rest is kept.
+     - The wire per segment is 0.79 to 2.49 Ohm against 4.5 to 13.2 Ohm before (layout/wire_ohm.py). The project's row wires_spread in signoff/core.toml and signoff/core_diff.toml misses at ff_hot, because of the rppd head contacts (below), and stands in signoff/pending. The metal alone scaled by 1.64 reads -94.3 to -96.0 dBc.
+   * - The bench for the metal's spread found the wire resistors by name, so on a capacitance-only or renamed netlist it scaled nothing and passed. It also scaled vias and contacts with the metal's 0.6 to 1.65, although vias range from 5 to 20 Ohm (typical 9) and contacts to poly from 8 to 20 Ohm (typical 15).
+     - low
+     - model/measure/wires.py scales every wire resistor to 0.55 and 2.2, prints the figure at 1.0 beside the worse extreme, and fails when it scales no resistor or the netlist holds none.
+     - tests/test_wires.py (a known divider, a netlist without wire resistors that must fail, the worse-of-two pick in both orders). The bench showed that the head contacts of the rppd, about 1.6 Ohm in every segment, read -78.25 dBc at ff_hot alone when scaled by 2.2. The straps cannot change them, so wires_spread stays open after four recorded attempts (doc/failures.rst, Ladder straps).
+   * - Kicks between the halves. A negative array's kick on a tap that a positive column reads depends on the two arrays' relative shift, so the comb does not null it and its odd part survives the difference. A copy of the whole circuit with a schematic negative half read outp's HD3 at -78.3 dBc (-87.8 dBc with four arrays) and the difference at -75.3 dBc THD.
+     - high
+     - core_diff is run in its step bench on its schematic before the drawing. Column capacitance times the ladder's resistance at the taps is cut if the kicks show.
+     - core_diff's row kicks (at most -75 dBc) reads -73.0 dBc on the schematic at tt and -71.3, -69.4 and -72.2 dBc extracted with wire resistance at tt, ss_cold and ff_hot. Three smaller switch cells did not help, because the enables' arrival errors weigh as much as the kicks (doc/failures.rst, Pseudo-differential macro), so the row stands in signoff/pending. The difference at the outputs reads -76.9, -76.2 and -77.6 dBc of THD (tone_diff, extracted core_diff).
+   * - A wrongly wired negative half passed every check. Read as the mirror of the positive enables, the negative gates reverse a second time on top of the core's reversed tap wiring, so outn equals outp while LVS and the core's function row pass. A fault patched into a core's schematic alone never reaches a bench, because the whole circuit simulates the extracted core.
+     - medium
+     - Each negative gate takes its positive twin's enable, so the reversal lies in core_diff's tap wiring alone. A core fault is patched into the layout script and the schematic together.
+     - circuits/core_diff.spice; beitone_diff's fundamental row (140 to 220 mV); core_diff's fault tests/faults/layout_diff_forward_array.patch, caught by halves_ratio (0.83 under the fault at tt)
+   * - A ladder of higher resistance was listed as a way to shrink the wire's share, but the kick area grows with column capacitance times the ladder's resistance at the taps, so four times the resistance gives about -61 dBc of differential HD3.
+     - medium
+     - Struck from the options. Column capacitance times the ladder's resistance at the taps stays at or below beitone's.
+     - core_diff keeps beitone's ladder and switch cell (circuits/core_diff.spice); core_diff's kicks row
+   * - CI time with eight arrays. Every locked single-ended tone run would carry about twice the devices, and a copy of the whole circuit with the negative half took 2.75 times the CPU of one of beitone (matrix load 303 against 102 s, the same 12,168 timepoints).
+     - high
+     - The pseudo-differential output is a macro of its own, with few whole-circuit runs in CI: its three corners and its power-down run.
+     - The README's table of CPU time per bench and run count, from the timed run named there
+   * - A diff mode pin on beitone made the single-ended product pay for the differential one. With the negative half idle, outp lost 1.8 dB of HD2 at tt, every locked tone run took 2.75 times the CPU, and the mode logic added states to verify.
+     - high
+     - beitone_diff is a macro of its own: core_diff with eight arrays, eight buffers, two filters, both outputs always on, and the shared sequencer driving each gate and its negative twin. beitone stays as signed off.
+     - signoff/beitone_diff.toml and signoff/core_diff.toml; beitone's locked rows on the redrawn core (signoff/beitone.toml)
+   * - The kicks row could not fail on kicks. A step bench that reads each column at the step's end, 16.7 ns after the edge, misses a kick that dies in about 0.3 ns, while what reaches the outputs is its area.
+     - high
+     - The differential comb THD of the columns is taken from each step's mean over its clock period.
+     - core_diff's kicks row (model/measure/steps.py and its tests); the model's kick terms are not built yet
+   * - Twins switch on one edge, while outp's step k + 15 comes from another enable than outn's step k, so the difference keeps the enables' arrival errors, even orders included. The doubled load made a second routed sequencer with no row of its own.
+     - medium
+     - beitone_diff gets its own flow run with the doubled load (logic/flow_diff), held to the flow's rows and to an enable spread below core_diff's break-before-make gap, and its arrivals go into beitone_diff's whole circuit and core_diff's step bench.
+     - beitone_diff's rows flow_diff_violations, flow_diff_setup_slack, flow_diff_hold_slack and enable_spread_diff (0.329 ns against 0.48 ns); core_diff's break_before_make. The arrival errors set half of the kicks figure (above). The model's shared arrival errors are not built yet.
+   * - The power-down current of eight arrays, eight buffers and two biases sat at the 2 uA row: a copy through beitone's power-down bench read 2.003 uA at ff_hot.
+     - medium
+     - One bias for the eight buffers (bias_diff), and buffers whose tails are clamped while pd is high (buffer_diff), because the floating tails drew current from vdda and from refh through the columns.
+     - beitone_diff's idd_powerdown row, 1.430 uA at ff_hot (powerdown_diff, extracted core_diff); buffer_diff's loop and bias_diff's start-up rows
+   * - A negative array read in forward order scales the differential fundamental by 0.71 to 0.83, which the 140 mV floor catches by 6 mV at best, on a long bench.
+     - medium
+     - A row on the columns' differential fundamental over twice the positive one, within 1 +/- 0.05, in core_diff's step bench.
+     - core_diff's halves_ratio row and its layout fault (above); beitone_diff's own planted fault is not built yet
+   * - CPU of beitone_diff's runs, its fault, a second flow and core_diff's benches brought CI to 160 to 170 CPU minutes, against 170.
+     - high
+     - The model bench's two seeds will carry the -70 dBc aim over mismatch, and the fault aims at core_diff's step bench.
+     - The README's CPU table; the model bench and its seeds are not built yet

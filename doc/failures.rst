@@ -245,3 +245,39 @@ The model bench gave no value under its planted fault a second time.
    Cause: the faulty buffer disturbs its own column, whose step levels in the core's step bench then sat 1.38 mV from the taps at rest, and the bench refused to put them in order beyond 1 mV.
    Fix: the steps take the rotation of the taps that fits best, provided it fits four times better than the next, since any other rotation misses by a whole step somewhere. Under the fault the model's THD then reads -28.6 and -33.9 dBc on the two seeds against -22.8 and -26.2 dBc of the whole circuit (the planted fault's runs in the ci sign-off of commit c6c562e), and fails model_thd.
 
+
+Pseudo-differential macro
+-------------------------
+
+beitone_diff's power-down current sat at its 2 uA row at ff_hot: 2.003 uA with two biases, 1.978 uA with one bias_diff for the eight buffers.
+   Cause: the buffer's tail node floats once pd is asserted and takes microseconds to discharge through the input pair. During the 300 to 500 ns window the tail capacitor still draws from vdda, and the input pair pulls each column toward 0.06 V, so 27 to 32 nA flows from refh through the off switches into each buffer input, where the dc input current is 7 pA. Split by block, the eight buffers took 1.245 uA, the arrays 468 nA of vdda, refh 243 nA and bias_diff 21.7 nA (powerdown_diff, ff_hot, extracted core_diff, with a meter on each block's supply).
+   Fix: buffer_diff, beitone's buffer with the tail clamped to vssa while pd is high. powerdown_diff reads 1.430 uA at ff_hot, refh 57 nA, and no tone figure moves by more than 0.01 dB. A clamp to vdda was worse (711 against 274 nA on a one-buffer bench at ff_hot), because the input pair's gate leakage then pulled the column to 1.0 V. beitone keeps its own buffer, whose locked rows are met, although the same clamp takes its power-down current from 0.996 to 0.753 uA in a copy of its bench.
+
+The kicks between the halves miss the -75 dBc row of core_diff: the differential comb THD of the columns' step means reads -71.3, -69.4 and -72.2 dBc at tt, ss_cold and ff_hot (core_steps, core_diff extracted with wire resistance, before the straps were cut).
+   Cause: two parts of about equal weight. The kicks on the taps (the tap's step mean) read -73.2, -72.3 and -74.0 dBc, set by the column capacitance (about 43 fF at rc: 17 fF of buffer input, 14 fF of switches, 12 fF of column wire) times the ladder's resistance at the taps. The columns' lag behind their taps reads -76.7, -73.5 and -77.3 dBc. It comes from the routed enable arrivals, which the difference keeps because outp's step k + 15 and outn's step k come from different enables. With every enable given the same delay, the lag falls from -77.8 to -90.1 dBc and the row's figure to -75.1 dBc (core_steps, tt, schematic).
+   Attempt 1: switch NMOS 0.6 to 0.3 um, which cuts the column from 31 to 25.7 fF on the schematic. The figure moved from -73.0 to -73.5 dBc (core_steps, tt, schematic).
+   Attempt 2: minimum NMOS (0.15 by 0.25 um) with the PMOS removed, in the rc netlist of tt. The tap kicks fell to -75.4 dBc but the lag rose to -72.1 dBc, because the higher switch resistance makes the settling vary more over the taps, and the figure read -69.9 dBc.
+   Attempt 3: NMOS 0.3 um with the PMOS kept, in the same netlist. Tap kicks -74.2 dBc, lag -74.2 dBc, figure -70.7 dBc.
+   The switch cell is therefore not the lever. Each column still settles within 4.5 uV by the step's end in all three. The row stays in signoff/pending with its figure. Reaching -75 dBc with margin needs both parts cut by 3 to 7 dB: column capacitance times the ladder's resistance at the taps by about 2.2 (a buffer input of beitone_diff's own, a shorter column wire, or a ladder of half the resistance with its straps cut in proportion) and the enables' arrival spread by about half. The difference at the outputs meets its -70 dBc aim at every corner without mismatch (tone_diff).
+
+Ladder straps
+-------------
+
+With the extracted wire resistors scaled by 1.64, the tap levels of the signed-off core read -77.1 dBc of comb THD at ff_hot, against the -80 dBc of tap_levels.
+   Cause: each segment's compensation for its wire holds only at the extracted value, and the wire in series with each segment was 4.5 to 13.2 Ohm, while the process specification puts the metal between about 0.6 and 1.65 times Magic's typical sheet.
+   Fix: the ladder of both cores is drawn again. Metal 1 runs on past each rppd head under 12 rows of via1 and via2 to via4 arrays, the columns under the heads are metals 2 to 5 stacked, adjacent halves share one plate under their heads, the chain and end straps are metals 3 to 5, and the mids are metals 3 to 5 with widths set so that each segment's metal is the same fraction (about 0.0027) of its resistance. The wire in series with each segment is now 0.79 to 2.49 Ohm with the head contacts taken off, 0.16 to 0.22 of before (layout/wire_ohm.py on the rc extraction). The core grew from 420.7 by 129.8 um to 420.7 by 236.1 um.
+
+The stacked mids cost beitone 1.4 dB of HD2 at ss_cold (-67.55 against -68.91 dBc, tone, extracted core).
+   Cause: the metal 2 area of the mids adds capacitance from the mid nets to the substrate. Scaling only that capacitance to 0.3 in the tone netlist gave back HD2 of -69.82 dBc, while balancing the capacitance of the mirrored pairs changed nothing (-67.57 dBc).
+   Fix: the mids are metals 3 to 5 alone, 0.6 um apart, which reads -68.49 dBc (tone, ss_cold, extracted core). The 0.4 dB left over stands in the hd2_ss_cold aim.
+
+The redrawn straps first had 77 DRC errors (V2.c1).
+   Cause: the via2 cuts of the chain read-outs ran past the end of their metal 2 line.
+   Fix: each read-out line runs to the top of its track.
+
+The wire spread row misses at ff_hot on both cores, and at tt on core: -79.49, -81.73 and -78.65 dBc at tt, ss_cold and ff_hot (wires bench, core and core_diff extracted with wire resistance), against -80 dBc.
+   Cause: the rppd head contacts. Magic extracts about 0.41 Ohm a head (4.5 Ohm um over the width of 11 um), four heads a segment, so about 1.6 Ohm sits in every segment whatever its value, and it is a far larger share of the end segments (segment 1 is about 71 Ohm, segment 8 about 690 Ohm). With the contacts alone scaled by 2.2 the tap levels read -78.25 dBc at ff_hot, and with everything else scaled by 2.2, -90.1 dBc. The straps cannot change them, because rule Rppd.c allows the single contact bar only. The metal alone scaled by 1.64 reads -94.3 to -96.0 dBc over the corners.
+   Attempt 1: stacked mids, plates, the end track nearest the row and via1 in 7 rows, -79.03 dBc at ff_hot.
+   Attempt 2: the end track below the chain tracks, via1 in 12 rows and 9 um chain tracks, -78.61 dBc. The wire fell, but its pattern followed the segments less closely.
+   Attempt 3: the end straps back nearest the row (2 um) and the mids sized in proportion, -79.16 dBc at ff_hot and -80.03 dBc at tt, with HD2 at ss_cold at -67.55 dBc (above).
+   Attempt 4: the mids on metals 3 to 5 alone, widths tuned again, -78.65 dBc at ff_hot with HD2 at ss_cold back to -68.49 dBc. This is the drawing signed off here. Making the metal cancel the contacts' error would pass the bench, but with metal and contacts varying on their own it reads about -82 against -86 dBc, so it was not done.

@@ -45,6 +45,14 @@ def on_lattice(time):
     return round(time / LATTICE) * LATTICE
 
 
+def clock_knots():
+    clock = [(0.0, 0.0)]
+    for start in clock_starts():
+        clock += [(start, 0.0), (start + 200e-12, VDD),
+                  (on_lattice(start + PERIOD / 2), VDD), (on_lattice(start + PERIOD / 2) + 200e-12, 0.0)]
+    return clock
+
+
 def tap_of(state):
     state %= 30
     return min(state, 30 - state)
@@ -106,11 +114,7 @@ class Record:
         end = clock_starts()[-1] + PERIOD / 2
         knots = {}
 
-        clock = [(0.0, 0.0)]
-        for start in clock_starts():
-            clock += [(start, 0.0), (start + 200e-12, VDD),
-                      (on_lattice(start + PERIOD / 2), VDD), (on_lattice(start + PERIOD / 2) + 200e-12, 0.0)]
-        knots["v(clk)"] = clock
+        knots["v(clk)"] = clock_knots()
 
         for j in range(16):
             knots[f"v(xcore.tap{j})"] = [(0.0, self.levels[j])]
@@ -577,11 +581,7 @@ class DiffRecord:
         end = clock_starts()[-1] + PERIOD / 2
         knots = {}
 
-        clock = [(0.0, 0.0)]
-        for start in clock_starts():
-            clock += [(start, 0.0), (start + 200e-12, VDD),
-                      (on_lattice(start + PERIOD / 2), VDD), (on_lattice(start + PERIOD / 2) + 200e-12, 0.0)]
-        knots["v(clk)"] = clock
+        knots["v(clk)"] = clock_knots()
         for j in range(16):
             knots[f"v(xcore.tap{j})"] = [(0.0, self.levels[j])]
 
