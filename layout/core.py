@@ -32,7 +32,7 @@ PITCH = WIDTH + 1.0
 # under the heads are metals 2 to 5, and the straps and mids are metals 3 to 5, so that the metal 2
 # stubs and read-outs can pass under the straps.
 HEAD_EXT = 5.8
-COLUMN = 10.0
+COLUMN = PITCH - 2.0
 COLUMN_METALS = (2, 3, 4, 5)
 STRAP_METALS = MID_METALS = (3, 4, 5)
 GAP = 1.0
@@ -41,11 +41,11 @@ GAP = 1.0
 # while the coupling between neighbouring mids lowers it, so they sit at the wide-metal space
 MID_GAP = 0.6
 
-# Metals 2 to 5 spread alike over the corners, so each mid's width sets the metal in series with
-# its segment to the same fraction of the segment's resistance, and a change of sheet resistance
-# moves every tap by the same fraction. The widths come from the rc extraction (layout/wire_ohm.py).
-MID_WIDTH = {0: 7.4, 1: 9.45, 2: 12.7, 3: 16.0, 4: 6.9, 5: 12.75, 6: 7.95, 7: 8.7,
-             8: 7.1, 9: 9.65, 10: 8.75, 11: 9.25, 12: 8.85, 13: 11.95, 14: 12.05}
+# Metals 2 to 5 spread alike over the corners. The mid widths were sized on the rc extraction at a
+# pitch of 12 um and grow with the pitch, so every mid keeps the resistance of its run.
+MID_WIDTH_AT_12 = {0: 7.4, 1: 9.45, 2: 12.7, 3: 16.0, 4: 6.9, 5: 12.75, 6: 7.95, 7: 8.7,
+                   8: 7.1, 9: 9.65, 10: 8.75, 11: 9.25, 12: 8.85, 13: 11.95, 14: 12.05}
+MID_WIDTH = {k: round(width * PITCH / 12.0 / GRID) * GRID for k, width in MID_WIDTH_AT_12.items()}
 
 CHAIN_TRACK = 9.0
 

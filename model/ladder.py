@@ -1,14 +1,18 @@
 import math
 
 SEGMENTS = 15
-WIDTH_UM = 11.0
+
+# The head contacts, 4.5 ohm um over w a head and four heads a segment, are extracted as wire and
+# spread with it, which adds a constant to every segment. At 16.5 um, one and a half times the width
+# that the mismatch of segment 1 needs, that constant is a smaller share of the end segments.
+WIDTH_UM = 16.5
 SPAN_OHM = 6600.0
 END_FRACTION = 0.05
 GRID_UM = 0.005
 
-# rppd at w = 11 um and 27 C, fitted to ngspice op runs of the kit model (res_typ) for l = 1 to 32 um
-BODY_OHM_PER_UM = 23.610
-HEADS_OHM = 6.375
+# rppd at w = 16.5 um and 27 C, fitted to ngspice op runs of the kit model (res_typ) for l = 1 to 32 um
+BODY_OHM_PER_UM = 15.746
+HEADS_OHM = 4.242
 
 # wire in series with each segment between the read-out points of its two taps (head vias, columns,
 # straps, mids and head contacts), in ohm, as layout/wire_ohm.py solves it at dc from the rc extraction
@@ -16,8 +20,8 @@ HEADS_OHM = 6.375
 # values of the kit's ihp-sg13g2-extract.tech (110 mohm/sq on metal 1, 88 on metals 2 to 5, 9 ohm a via
 # cut, 15 ohm a contact). A drawing with the lengths from these figures gives them again within 0.001 ohm.
 WIRE_OHM = {
-    1: 2.422, 2: 2.820, 3: 3.181, 4: 3.500, 5: 3.765, 6: 3.965, 7: 4.087, 8: 4.126,
-    9: 4.085, 10: 3.964, 11: 3.767, 12: 3.501, 13: 3.181, 14: 2.813, 15: 2.425,
+    1: 1.715, 2: 2.095, 3: 2.448, 4: 2.755, 5: 3.017, 6: 3.205, 7: 3.307, 8: 3.357,
+    9: 3.290, 10: 3.177, 11: 2.984, 12: 2.728, 13: 2.416, 14: 2.064, 15: 1.723,
 }
 
 # the extraction counts the head contacts, and the kit model then takes them off each head
