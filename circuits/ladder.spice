@@ -25,22 +25,22 @@ xseg2a tap1 mid2 vssa rppd w=16.5u l=6.470u
 xseg2b mid2 tap2 vssa rppd w=16.5u l=6.470u
 xseg3a tap2 mid3 vssa rppd w=16.5u l=10.640u
 xseg3b mid3 tap3 vssa rppd w=16.5u l=10.640u
-xseg4a tap3 mid4 vssa rppd w=16.5u l=14.335u
-xseg4b mid4 tap4 vssa rppd w=16.5u l=14.335u
-xseg5a tap4 mid5 vssa rppd w=16.5u l=17.390u
-xseg5b mid5 tap5 vssa rppd w=16.5u l=17.390u
-xseg6a tap5 mid6 vssa rppd w=16.5u l=19.675u
-xseg6b mid6 tap6 vssa rppd w=16.5u l=19.675u
-xseg7a tap6 mid7 vssa rppd w=16.5u l=21.090u
-xseg7b mid7 tap7 vssa rppd w=16.5u l=21.090u
-xseg8a tap7 mid8 vssa rppd w=16.5u l=21.565u
-xseg8b mid8 tap8 vssa rppd w=16.5u l=21.565u
-xseg9a tap8 mid9 vssa rppd w=16.5u l=21.090u
-xseg9b mid9 tap9 vssa rppd w=16.5u l=21.090u
-xseg10a tap9 mid10 vssa rppd w=16.5u l=19.675u
-xseg10b mid10 tap10 vssa rppd w=16.5u l=19.675u
-xseg11a tap10 mid11 vssa rppd w=16.5u l=17.395u
-xseg11b mid11 tap11 vssa rppd w=16.5u l=17.395u
+xseg4a tap3 mid4 vssa rppd w=16.5u l=14.330u
+xseg4b mid4 tap4 vssa rppd w=16.5u l=14.330u
+xseg5a tap4 mid5 vssa rppd w=16.5u l=17.385u
+xseg5b mid5 tap5 vssa rppd w=16.5u l=17.385u
+xseg6a tap5 mid6 vssa rppd w=16.5u l=19.670u
+xseg6b mid6 tap6 vssa rppd w=16.5u l=19.670u
+xseg7a tap6 mid7 vssa rppd w=16.5u l=21.080u
+xseg7b mid7 tap7 vssa rppd w=16.5u l=21.080u
+xseg8a tap7 mid8 vssa rppd w=16.5u l=21.560u
+xseg8b mid8 tap8 vssa rppd w=16.5u l=21.560u
+xseg9a tap8 mid9 vssa rppd w=16.5u l=21.085u
+xseg9b mid9 tap9 vssa rppd w=16.5u l=21.085u
+xseg10a tap9 mid10 vssa rppd w=16.5u l=19.670u
+xseg10b mid10 tap10 vssa rppd w=16.5u l=19.670u
+xseg11a tap10 mid11 vssa rppd w=16.5u l=17.390u
+xseg11b mid11 tap11 vssa rppd w=16.5u l=17.390u
 xseg12a tap11 mid12 vssa rppd w=16.5u l=14.335u
 xseg12b mid12 tap12 vssa rppd w=16.5u l=14.335u
 xseg13a tap12 mid13 vssa rppd w=16.5u l=10.640u

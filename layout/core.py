@@ -41,11 +41,11 @@ GAP = 1.0
 # while the coupling between neighbouring mids lowers it, so they sit at the wide-metal space
 MID_GAP = 0.6
 
-# Metals 2 to 5 spread alike over the corners. The mid widths were sized on the rc extraction at a
-# pitch of 12 um and grow with the pitch, so every mid keeps the resistance of its run.
-MID_WIDTH_AT_12 = {0: 7.4, 1: 9.45, 2: 12.7, 3: 16.0, 4: 6.9, 5: 12.75, 6: 7.95, 7: 8.7,
-                   8: 7.1, 9: 9.65, 10: 8.75, 11: 9.25, 12: 8.85, 13: 11.95, 14: 12.05}
-MID_WIDTH = {k: round(width * PITCH / 12.0 / GRID) * GRID for k, width in MID_WIDTH_AT_12.items()}
+# Metals 2 to 5 spread alike over the corners. The mid widths were sized on the rc extraction
+# (layout/wire_ohm.py), and wider mids would add capacitance to the mid nets, which raises the tone's
+# HD2 at ss_cold.
+MID_WIDTH = {0: 7.4, 1: 9.45, 2: 12.7, 3: 16.0, 4: 6.9, 5: 12.75, 6: 7.95, 7: 8.7,
+             8: 7.1, 9: 9.65, 10: 8.75, 11: 9.25, 12: 8.85, 13: 11.95, 14: 12.05}
 
 CHAIN_TRACK = 9.0
 

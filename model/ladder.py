@@ -20,8 +20,8 @@ HEADS_OHM = 4.242
 # values of the kit's ihp-sg13g2-extract.tech (110 mohm/sq on metal 1, 88 on metals 2 to 5, 9 ohm a via
 # cut, 15 ohm a contact). A drawing with the lengths from these figures gives them again within 0.001 ohm.
 WIRE_OHM = {
-    1: 1.715, 2: 2.095, 3: 2.448, 4: 2.755, 5: 3.017, 6: 3.205, 7: 3.307, 8: 3.357,
-    9: 3.290, 10: 3.177, 11: 2.984, 12: 2.728, 13: 2.416, 14: 2.064, 15: 1.723,
+    1: 1.710, 2: 2.115, 3: 2.553, 4: 2.882, 5: 3.235, 6: 3.397, 7: 3.536, 8: 3.492,
+    9: 3.421, 10: 3.369, 11: 3.124, 12: 2.854, 13: 2.453, 14: 2.087, 15: 1.738,
 }
 
 # the extraction counts the head contacts, and the kit model then takes them off each head
