@@ -14,6 +14,18 @@ The technique follows the thesis "A Low Distortion Sine-Wave Generator Based on 
  clk, pd ── sequencer ───────┘  bias_en ── constant-gm bias ─┘
 ```
 
+beitone_diff is the pseudo-differential macro beside it, for ADC channels with a differential input. Its core, core_diff, keeps beitone's ladder and switch cell and adds four more switch arrays that read the taps in reverse order. Half a period maps tap j to tap 15 - j, so the negative arrays give the antiphase sine from the same ladder, and the difference outp - outn cancels the even harmonics that the drawn ladder and the shared switching add to both. Eight buffers, one bias for all eight and two filters drive outp and outn, each into its own 2 pF. The sequencer is beitone's, and each of its 64 enables drives a positive gate and its negative twin, so the reversal lies in core_diff's tap wiring alone. beitone_diff has no single-ended mode, and beitone stays as signed off.
+
+```
+ refh ──R_end─┐            ┌── array p0..p3 (shifts 0, 3, 5, 8) ── buffers p0..p3 ── R_sum ×4 ── filter ── outp ── 2 pF
+              │ ladder     │      taps 0 → 15
+              │ 16 taps ───┤
+              │ (rppd)     │      taps 15 → 0
+ refl ──R_end─┘            └── array n0..n3 (shifts 0, 3, 5, 8) ── buffers n0..n3 ── R_sum ×4 ── filter ── outn ── 2 pF
+                               ▲ 64 tap enables, each to a gate and its twin      ▲ bias for eight
+ clk, pd ── sequencer ─────────┘  bias_en ── constant-gm bias ────────────────────┘
+```
+
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its view and its run. The figures below come from one run of `make test` by `.ci/run` on a clean clone of commit 2e4185e (2026-12-23, 8 cores, exit 0): `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml, with every planted fault caught. In the whole circuit the core (the ladder and its four switch arrays) is simulated from its drawn layout with extracted capacitance, the bias, the buffers and the filter from their schematics (kit transistors, rppd and cap_cmim, junction areas), and the sequencer through d_cosim with each enable delayed by its routed arrival at the corner.
