@@ -100,8 +100,8 @@ Electrical characteristics
 
 Min and max are over the three corners and typ is at tt, unless a row names one corner. Each figure comes from one of three runs:
 
-- sign-off: `make test` run by `.ci/run` on a clean clone of commit 2e4185e, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/core.toml and signoff/crossings.toml; the benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
-- views: `make views` on commit c975b1a, the model bench at each corner with the extracted core and again with the schematic, and the tone bench with the core's wire resistance extracted too (table below);
+- sign-off: `make test` run by `.ci/run` on a clean clone of commit c6e42fb, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/beitone_diff.toml, signoff/core.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/core_diff.toml; beitone's benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
+- views: `make views` on commit c975b1a, before the ladder was drawn again with wider resistors and stacked straps, the model bench at each corner with the extracted core and again with the schematic, and the tone bench with the core's wire resistance extracted too (table below);
 - flow: the flow bench of the same sign-off run, from OpenSTA at the typical library.
 
 For distortion, min is the best corner and max the worst. The supply currents of the sequencer are estimates of OpenSTA with activities set by hand, and the noise is an estimate from .noise of the whole circuit held at one ring state, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
@@ -119,9 +119,9 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - Run
    * - THD, 2nd to 11th harmonic
      - extracted core
-     - -76.2
-     - -73.9
-     - -68.8
+     - -72.9
+     - -71.5
+     - -67.6
      - dBc
      - sign-off
    * - THD, 2nd to 11th harmonic
@@ -147,51 +147,51 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - views
    * - HD2
      - extracted core
-     - -77.3
-     - -74.4
-     - -68.9
+     - -73.3
+     - -71.8
+     - -67.7
      - dBc
      - sign-off
    * - HD3
      - extracted core
-     - -89.6
-     - -87.8
-     - -85.8
+     - -87.4
+     - -86.7
+     - -85.4
      - dBc
      - sign-off
    * - HD5
      - extracted core
-     - -94.6
-     - -91.9
-     - -89.3
+     - -94.7
+     - -92.1
+     - -89.8
      - dBc
      - sign-off
    * - worst HD3 of 16 fixed mismatch seeds, tt
      - extracted core
      -
      -
-     - -78.5
+     - -79.3
      - dBc
      - sign-off
    * - worst HD5 of 16 fixed mismatch seeds, tt
      - extracted core
      -
      -
-     - -85.1
+     - -84.5
      - dBc
      - sign-off
    * - largest spur, 28th to 32nd harmonic
      - extracted core
-     - -66.0
-     - -63.6
-     - -60.7
+     - -66.1
+     - -63.7
+     - -60.9
      - dBc
      - sign-off
    * - fundamental at out, peak
      - extracted core
-     - 82.0
-     - 83.6
-     - 84.6
+     - 82.1
+     - 83.7
+     - 84.7
      - mV
      - sign-off
    * - output noise, 1 kHz to 1 GHz, estimate from .noise
@@ -211,7 +211,7 @@ For distortion, min is the best corner and max the worst. The supply currents of
    * - analog supply current, running (vdda and the current sourced by refh and refl)
      - extracted core
      - 0.726
-     - 0.949
+     - 0.948
      - 1.217
      - mA
      - sign-off
@@ -219,13 +219,13 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - extracted core
      -
      -
-     - 0.996
+     - 1.000
      - uA
      - sign-off
    * - current from out into a 0.6 V source in power-down, ff_hot
      - extracted core
      -
-     - 36.3
+     - 36.4
      -
      - nA
      - sign-off
@@ -274,8 +274,8 @@ For distortion, min is the best corner and max the worst. The supply currents of
    * - model THD against the whole circuit, two fixed seeds, tt
      - model, extracted core
      -
-     - 1.23
-     - 1.48
+     - 1.12
+     - 1.93
      - dB
      - sign-off
 
@@ -363,9 +363,9 @@ Behavioural model and yield
 
 model/behaviour.py holds the model as its equations. The 16 tap levels follow from the segment resistances. Each column steps through its levels and settles, every step leaving an error area made of a lag of the switch that grows with the tap and the step, and the kick of the switches' charge, plus a residual that is each step's own. Each buffer applies its dc polynomial (level, a1, a2, a3 about the middle of the span), its own step error from its input pair's response to the kicks, and its closed-loop pole. The four paths are summed with their weights and pass the two-pole filter, and the spectrum of one period is taken with the same code as the tone bench's. Its bench (model/bench.py) runs three decks of its own through signoff's header and netlist at the corner and seed: operating points of the whole circuit held at each of the 30 ring states, with an ac and a noise analysis at the last, the core's step bench, whose first period after the ring's hold gives the step terms, and the tone run that the model is held to.
 
-On the two fixed mismatch seeds at tt the model reads -72.1 and -75.8 dBc of THD against -73.6 and -77.0 dBc of the whole circuit (sign-off run, thd_error_db 1.48 and 1.23 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.5 dB of the whole circuit at every corner with the extracted core, and within 1.1 dB with the schematic (views run). Step terms taken from the first period of the step bench, where the buffer outputs still drift by 110 to 150 uV, put the error at tt without mismatch at 1.13 dB, against 0.89 dB from the last period of a 1.3 us run of the same deck (scratch run of the model bench's own decks). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -29.1 and -34.7 dBc on the two seeds and fails the row model_thd.
+On the two fixed mismatch seeds at tt the model reads -69.7 and -69.2 dBc of THD against -71.6 and -70.3 dBc of the whole circuit (sign-off run, thd_error_db 1.93 and 1.12 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.5 dB of the whole circuit at every corner with the extracted core, and within 1.1 dB with the schematic (views run). Step terms taken from the first period of the step bench, where the buffer outputs still drift by 110 to 150 uV, put the error at tt without mismatch at 1.13 dB, against 0.89 dB from the last period of a 1.3 us run of the same deck (scratch run of the model bench's own decks). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -29.2 and -34.9 dBc on the two seeds (sign-off run) and fails the row model_thd.
 
-The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. `make yield` took about 8 minutes while other runs shared the machine, nearly all of it in the three model bench runs and the 16 buffer samples that it makes; the 1000 draws took about a second of CPU time. The 16 fixed seeds of the whole circuit (sign-off run) lie inside the model's distribution, with a worst HD3 of -78.5 dBc and HD5 of -85.1 dBc against the model's worst of 1000 at -77.3 and -80.7 dBc.
+The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. `make yield` took about 8 minutes while other runs shared the machine, nearly all of it in the three model bench runs and the 16 buffer samples that it makes; the 1000 draws took about a second of CPU time. The 16 fixed seeds of the whole circuit lie inside the model's distribution, with a worst HD3 of -79.3 dBc and HD5 of -84.5 dBc (sign-off run) against the model's worst of 1000 at -77.3 and -80.7 dBc (yield run, before the ladder was drawn again).
 
 .. include:: yield.rst
 
@@ -374,18 +374,256 @@ The yield below draws the ladder's half-segments and the summing resistors from 
 Layout
 ------
 
-The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 420.7 by 129.8 um (54,598 um2). The 17 ladder resistors lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, the 16 taps run as a bus above the four arrays of 16 identical switch cells each. The straps and mids that join the halves carry the ladder current, and the wire in series with each segment between the read-out points of its two taps, 4.5 to 13.2 Ohm once the rppd head contacts are taken off, is taken off its two halves (model/ladder.py, from one extraction with wire resistance). It passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run named above. The bias, the buffers and the filter are not drawn yet.
+The core, the ladder and its four switch arrays, is drawn by layout/core.py from the kit's PCells: 597.6 by 243.4 um (145,449 um2). The 17 ladder resistors are rppd 16.5 um wide and lie in one row, each segment in two mirrored halves about the centre with a dummy at each end, and the 16 taps run as a bus above the four arrays of 16 identical switch cells each. Metal 1 runs on past each rppd head under via arrays, the columns under the heads are metals 2 to 5 stacked, and the chain straps, end straps and mids are metals 3 to 5. The wire in series with each segment between the read-out points of its two taps is 0.62 to 2.45 Ohm once the rppd head contacts are taken off, and each half is shortened by half of it (model/ladder.py, from the extraction with wire resistance, layout/wire_ohm.py). The mids are sized so that each segment's metal is the same share of its resistance, so a change of sheet resistance scales the taps without distortion. The 16.5 um width keeps the head contacts, which no strap can change, to a small share of the end segments. The core passes both of the kit's DRC decks and LVS against circuits/core.spice in the sign-off run named above. The bias, the buffers and the filter are not drawn yet.
+
+The process specification gives the metals 0.6 to 1.65 times Magic's typical sheet over temperature and process, and vias and contacts a wider range, so the wires bench scales every extracted wire resistor to 0.55 and 2.2 and takes the tap levels at rest at each corner (row wires_spread, at most -80 dBc, aim -88 dBc). Both cores share the ladder drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 15 15 14
+
+   * - Comb THD of the tap levels at rest
+     - Wire resistors scaled by
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core
+     - 1.0
+     - -104.1
+     - -97.4
+     - -105.4
+   * - core
+     - 0.55
+     - -90.9
+     - -88.6
+     - -90.9
+   * - core
+     - 2.2
+     - -83.2
+     - -85.6
+     - -82.2
+   * - core_diff
+     - 1.0
+     - -104.1
+     - -97.4
+     - -105.4
+   * - core_diff
+     - 0.55
+     - -90.9
+     - -88.6
+     - -91.1
+   * - core_diff
+     - 2.2
+     - -83.2
+     - -85.6
+     - -82.1
+
+The figures are in dBc, from the wires bench of the sign-off run named above. The aim of -88 dBc is met at 0.55 and missed at 2.2, where the head contacts still set the figure.
 
 .. image:: core_layout.png
+
+beitone_diff, the pseudo-differential macro
+-------------------------------------------
+
+beitone_diff gives the same 2 MHz sine as a pseudo-differential pair, outp and outn, for ADC channels with a differential input. Its core, core_diff, is beitone's ladder with eight arrays of beitone's switch cell: the positive arrays read the taps in order at shifts of 0, 3, 5 and 8 steps, and the negative arrays read them in reverse order at the same shifts. Half a period maps tap j to tap 15 - j, so each negative column carries the antiphase of its positive twin, and the difference outp - outn cancels the even harmonics that both halves share. Each half has four buffers and a summing filter as in beitone. One bias (bias_diff) feeds all eight buffers, and the buffers (buffer_diff) clamp their tails while pd is high. The sequencer is beitone's, routed again for twice the enable load (logic/flow_diff), and each enable drives a positive gate and its negative twin. Both outputs are always on, and beitone_diff has no single-ended mode.
+
+The pins are beitone's, with out replaced by the pair below. The operating conditions are beitone's, with 2 pF at each output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - outp
+     - output
+     - positive half of the sine into the ADC's positive input, high impedance in power-down
+   * - outn
+     - output
+     - negative half, the antiphase of outp, into the ADC's negative input, high impedance in power-down
+
+The figures below are from the sign-off run named above (signoff/beitone_diff.toml and signoff/core_diff.toml). In the whole circuit core_diff is extracted with capacitance, bias_diff, buffer_diff and the filters come from their schematics, and the sequencer runs through d_cosim with beitone_diff's own routed enable delays. Every distortion figure is of the difference outp - outn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 8 8
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Bench
+   * - THD, 2nd to 11th harmonic (rows thd and thd_aim)
+     - -55, aim -70
+     - -76.6
+     - -75.9
+     - -77.3
+     - dBc
+     - tone_diff
+   * - HD2
+     -
+     - -98.6
+     - -98.6
+     - -96.5
+     - dBc
+     - tone_diff
+   * - HD3
+     -
+     - -77.0
+     - -76.5
+     - -77.7
+     - dBc
+     - tone_diff
+   * - HD5
+     -
+     - -96.4
+     - -95.3
+     - -96.9
+     - dBc
+     - tone_diff
+   * - HD7
+     -
+     - -120.1
+     - -106.7
+     - -103.3
+     - dBc
+     - tone_diff
+   * - largest spur, 28th to 32nd harmonic (spur)
+     - -50
+     - -63.5
+     - -65.9
+     - -60.7
+     - dBc
+     - tone_diff
+   * - differential fundamental, peak (fundamental)
+     - 140 to 220
+     - 167.4
+     - 164.2
+     - 169.4
+     - mV
+     - tone_diff
+   * - common-mode fundamental, peak
+     -
+     - 0.0037
+     - 0.0039
+     - 0.0045
+     - mV
+     - tone_diff
+   * - wake-up from pd release (wakeup)
+     - 1.5
+     - 0.737
+     - 0.746
+     - 0.730
+     - us
+     - tone_diff
+   * - active supply current (idd_active, at tt)
+     - 3.8
+     - 1.836
+     - 1.396
+     - 2.365
+     - mA
+     - tone_diff
+   * - power-down supply current (idd_powerdown, at ff_hot)
+     - 2
+     -
+     -
+     - 1.431
+     - uA
+     - powerdown_diff
+   * - current into outp and outn held at 0.6 V in power-down
+     -
+     -
+     -
+     - -29.9, -30.0
+     - nA
+     - powerdown_diff
+   * - buffer_diff loop phase margin (buffer_stability_diff)
+     - at least 50
+     - 73.0
+     - 75.2
+     - 62.0
+     - deg
+     - buffer_diff_loop, schematic
+   * - bias_diff start-up (bias_startup_diff)
+     - 500
+     - 111.5
+     - 108.5
+     - 122.3
+     - ns
+     - bias_diff_startup, schematic
+
+The common mode carries almost none of the fundamental, because the two halves swing in antiphase about the same level. The distortion of the difference is set by its odd harmonics (HD3 near -77 dBc), which the kicks between the halves and the enables' arrival errors leave in it (core_diff below). The current into a held output is negative, so it flows out of the pin into the 0.6 V source.
+
+core_diff's own rows are judged on its drawn layout extracted with capacitance and wire resistance (signoff/core_diff.toml), with beitone_diff's buffers, bias and filters as the columns' load. The step means are each column's average over each clock period, so that a switch's kick counts by its area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 10 10 10 6
+
+   * - Row of core_diff
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - differential comb THD of the columns at the step ends (core_function)
+     - -55
+     - -112.6
+     - -97.5
+     - -109.1
+     - dBc
+   * - differential comb THD of the columns' step means (kicks, unmet)
+     - -75
+     - -70.5
+     - -69.4
+     - -72.0
+     - dBc
+   * - differential fundamental over twice the positive one (halves_ratio, at tt)
+     - 0.95 to 1.05
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     -
+   * - least break-before-make gap over the eight columns (break_before_make)
+     - at least 0.05
+     - 0.548
+     - 0.827
+     - 0.503
+     - ns
+   * - comb THD of the tap levels at rest (tap_levels)
+     - -80
+     - -104.1
+     - -97.4
+     - -105.4
+     - dBc
+   * - the same with every wire resistor scaled, worse of 0.55 and 2.2 (wires_spread)
+     - -80
+     - -83.2
+     - -85.6
+     - -82.1
+     - dBc
+
+The kicks row is unmet and stands in signoff/pending. About half of it is the kicks of the negative arrays on taps that the positive columns read, which the comb does not null because they depend on the two arrays' relative shift, and half is the columns' lag behind their taps, which follows the enables' arrival errors. Because outp's step k + 15 and outn's step k come from different enables, the difference keeps those errors. doc/failures.rst gives the attempts and the two changes that reaching -75 dBc needs. The planted fault, one negative array drawn on the taps in forward order in both the layout script and the schematic, passes LVS and reads a halves ratio of 0.8282 at tt.
+
+beitone_diff's sequencer is routed by the same flow with 80 fF on every enable, twice beitone's (flow bench of signoff/beitone_diff.toml). It has no routing violation, its worst setup and hold slack at the slow and fast corners with the 5% derate are 2.785 and 0.124 ns, and its enables arrive within 0.329 ns of each other (row enable_spread_diff, at most 0.48 ns, below the least break-before-make gap of either core).
+
+core_diff is 842.8 by 261.1 um (220,075 um2), drawn by layout/core.py from the same ladder code as beitone's core. The eight arrays sit in twin pairs (p0, n0, p1, n1 and so on) under one tap bus of 0.9 um lines, the negative arrays take the bus in reverse order, and each enable's two gates are joined under the row, so every column sees the same tap wiring and load. It passes both DRC decks and LVS against circuits/core_diff.spice.
+
+.. image:: core_diff_layout.png
 
 Unmet and open items
 --------------------
 
-- HD2 at out at ss_cold is -68.9 dBc (THD -68.8 dBc, sign-off run, extracted core), short of the -70 dBc aimed for by the design after three recorded attempts (doc/failures.rst, Extracted core). The THD row of -55 dBc keeps 13.8 dB of margin. With the core's wires extracted too it reads -69.4 dBc (views run). It stands in signoff/pending as hd2_ss_cold.
-- The column's mid-step crossing spreads over 1.54 ns of the taps at tt and 2.55 ns at ss_cold (core_steps, extracted with wire resistance), against an aim of 0.1 ns, because turn-off kicks of 10 to 30 mV cross the 2.4 mV steps at the ladder's ends. The switches' own turn-on spread is 0.11 and 0.16 ns. It stands in signoff/pending as step_spread.
-- The THD stretch goal of -65 dBc at tt is met at -73.9 dBc. It gates nothing.
-- The pseudo-differential output and the 3.3 V variant are later work and not built. They stand in signoff/pending, and the locked limits of the variant are kept in signoff/beitone_3v3.limits.toml.
-- The bias, the buffers and the filter are simulated from their schematics with junction areas and estimated wire loads. Only the core is drawn. It is signed off with its wire resistance extracted, and the whole circuit holds its capacitance alone (Views).
+- HD2 at out at ss_cold is -67.7 dBc (THD -67.6 dBc, sign-off run, extracted core), short of the -70 dBc aimed for by the design after three recorded attempts on the switches and two on the straps' capacitance (doc/failures.rst, Extracted core and Ladder straps). It read -68.9 dBc before the ladder was drawn again for the wires' spread. The THD row of -55 dBc keeps 12.4 dB of margin. It stands in signoff/pending as hd2_ss_cold.
+- The column's mid-step crossing spreads over 1.33 ns of the taps at tt and 2.05 ns at ss_cold (core_steps, extracted with wire resistance, sign-off run), against an aim of 0.1 ns, because turn-off kicks of 10 to 30 mV cross the 2.4 mV steps at the ladder's ends. The switches' own turn-on spread is 0.11 and 0.16 ns. It stands in signoff/pending as step_spread.
+- The THD stretch goal of -65 dBc at tt is met at -71.5 dBc. It gates nothing.
+- core_diff's differential comb THD of the columns' step means misses the project's -75 dBc row (kicks) at every corner after three recorded attempts. It stands in signoff/pending as core_diff:spec:kicks, and the difference at beitone_diff's outputs meets its -70 dBc aim at every corner without mismatch.
+- beitone_diff's behavioural model, its spread over mismatch and its own planted fault are not built yet and stand in signoff/pending.
+- The 3.3 V variant is later work and not built. It stands in signoff/pending, and the locked limits of the variant are kept in signoff/beitone_3v3.limits.toml.
+- The bias, the buffers and the filter are simulated from their schematics with junction areas and estimated wire loads. Only the cores are drawn. It is signed off with its wire resistance extracted, and the whole circuit holds its capacitance alone (Views).
 - The sequencer's vddd currents are estimates of OpenSTA, and the output noise is an estimate from .noise.
 - The flow's own DRC target reports only chip-level density and fill rules on a block this small, and its LVS target fails as installed, so neither is run. The routed block passes the router's own checks with no violation.
 - The routed enable delays are taken at the library whose supply matches the corner, whose temperature is the other end of the range at ss_cold and ff_hot.

@@ -228,15 +228,15 @@ The plan for the pseudo-differential output was read a second time once runs of 
    * - The straps' compensation held only at the extracted wire. Magic takes each metal's typical sheet at 27 C, while the process specification puts Metal1 at 85 to 135 mOhm/sq and Metal2 to Metal5 at 73 to 103 mOhm/sq, with about 3500 ppm/K, so the wire lies between 0.6 and 1.65 times the extracted value. With the signed-off core's wire resistors scaled, the tap levels read -77.1 dBc of comb THD at ff_hot with 1.64, and -80.3 dBc at ss_cold with 0.6.
      - medium
      - The ladder of both cores is drawn again with the wire in series with each segment at most a quarter of before, and the compensation of the rest is kept.
-     - The wire per segment is 0.79 to 2.49 Ohm against 4.5 to 13.2 Ohm before (layout/wire_ohm.py). The project's row wires_spread in signoff/core.toml and signoff/core_diff.toml misses at ff_hot, because of the rppd head contacts (below), and stands in signoff/pending. The metal alone scaled by 1.64 reads -94.3 to -96.0 dBc.
+     - The wire per segment, less the head contacts, is 0.62 to 2.45 Ohm against 4.5 to 13.2 Ohm before (layout/wire_ohm.py). The project's row wires_spread in signoff/core.toml and signoff/core_diff.toml (at most -80 dBc with every wire resistor scaled to 0.55 and 2.2) first missed at ff_hot because of the rppd head contacts (next row), and is met with the ladder's rppd at 16.5 um: -83.2, -85.6 and -82.2 dBc at tt, ss_cold and ff_hot on both cores (ci sign-off run of commit c6e42fb). The wider ladder costs beitone 1.2 to 4 dB of HD2, within its locked rows (doc/failures.rst, Ladder straps).
    * - The bench for the metal's spread found the wire resistors by name, so on a capacitance-only or renamed netlist it scaled nothing and passed. It also scaled vias and contacts with the metal's 0.6 to 1.65, although vias range from 5 to 20 Ohm (typical 9) and contacts to poly from 8 to 20 Ohm (typical 15).
      - low
      - model/measure/wires.py scales every wire resistor to 0.55 and 2.2, prints the figure at 1.0 beside the worse extreme, and fails when it scales no resistor or the netlist holds none.
-     - tests/test_wires.py (a known divider, a netlist without wire resistors that must fail, the worse-of-two pick in both orders). The bench showed that the head contacts of the rppd, about 1.6 Ohm in every segment, read -78.25 dBc at ff_hot alone when scaled by 2.2. The straps cannot change them, so wires_spread stays open after four recorded attempts (doc/failures.rst, Ladder straps).
+     - tests/test_wires.py (a known divider, a netlist without wire resistors that must fail, the worse-of-two pick in both orders). The bench showed that the head contacts of the rppd, about 1.6 Ohm in every segment at 11 um, read -78.25 dBc at ff_hot alone when scaled by 2.2. The straps cannot change them, so after four attempts on the straps the ladder's rppd were widened to 16.5 um with their bodies as much longer (doc/failures.rst, Ladder straps).
    * - Kicks between the halves. A negative array's kick on a tap that a positive column reads depends on the two arrays' relative shift, so the comb does not null it and its odd part survives the difference. A copy of the whole circuit with a schematic negative half read outp's HD3 at -78.3 dBc (-87.8 dBc with four arrays) and the difference at -75.3 dBc THD.
      - high
      - core_diff is run in its step bench on its schematic before the drawing. Column capacitance times the ladder's resistance at the taps is cut if the kicks show.
-     - core_diff's row kicks (at most -75 dBc) reads -73.0 dBc on the schematic at tt and -71.3, -69.4 and -72.2 dBc extracted with wire resistance at tt, ss_cold and ff_hot. Three smaller switch cells did not help, because the enables' arrival errors weigh as much as the kicks (doc/failures.rst, Pseudo-differential macro), so the row stands in signoff/pending. The difference at the outputs reads -76.9, -76.2 and -77.6 dBc of THD (tone_diff, extracted core_diff).
+     - core_diff's row kicks (at most -75 dBc) reads -73.0 dBc on the schematic at tt and -70.5, -69.4 and -72.0 dBc extracted with wire resistance at tt, ss_cold and ff_hot (ci sign-off run of commit c6e42fb). Three smaller switch cells did not help, because the enables' arrival errors weigh as much as the kicks (doc/failures.rst, Pseudo-differential macro), so the row stands in signoff/pending. The difference at the outputs reads -76.6, -75.9 and -77.3 dBc of THD (tone_diff, extracted core_diff, the same run).
    * - A wrongly wired negative half passed every check. Read as the mirror of the positive enables, the negative gates reverse a second time on top of the core's reversed tap wiring, so outn equals outp while LVS and the core's function row pass. A fault patched into a core's schematic alone never reaches a bench, because the whole circuit simulates the extracted core.
      - medium
      - Each negative gate takes its positive twin's enable, so the reversal lies in core_diff's tap wiring alone. A core fault is patched into the layout script and the schematic together.
@@ -264,7 +264,7 @@ The plan for the pseudo-differential output was read a second time once runs of 
    * - The power-down current of eight arrays, eight buffers and two biases sat at the 2 uA row: a copy through beitone's power-down bench read 2.003 uA at ff_hot.
      - medium
      - One bias for the eight buffers (bias_diff), and buffers whose tails are clamped while pd is high (buffer_diff), because the floating tails drew current from vdda and from refh through the columns.
-     - beitone_diff's idd_powerdown row, 1.430 uA at ff_hot (powerdown_diff, extracted core_diff); buffer_diff's loop and bias_diff's start-up rows
+     - beitone_diff's idd_powerdown row, 1.431 uA at ff_hot (powerdown_diff, extracted core_diff, ci sign-off run of commit c6e42fb); buffer_diff's loop and bias_diff's start-up rows
    * - A negative array read in forward order scales the differential fundamental by 0.71 to 0.83, which the 140 mV floor catches by 6 mV at best, on a long bench.
      - medium
      - A row on the columns' differential fundamental over twice the positive one, within 1 +/- 0.05, in core_diff's step bench.

@@ -253,7 +253,7 @@ beitone_diff's power-down current sat at its 2 uA row at ff_hot: 2.003 uA with t
    Cause: the buffer's tail node floats once pd is asserted and takes microseconds to discharge through the input pair. During the 300 to 500 ns window the tail capacitor still draws from vdda, and the input pair pulls each column toward 0.06 V, so 27 to 32 nA flows from refh through the off switches into each buffer input, where the dc input current is 7 pA. Split by block, the eight buffers took 1.245 uA, the arrays 468 nA of vdda, refh 243 nA and bias_diff 21.7 nA (powerdown_diff, ff_hot, extracted core_diff, with a meter on each block's supply).
    Fix: buffer_diff, beitone's buffer with the tail clamped to vssa while pd is high. powerdown_diff reads 1.430 uA at ff_hot, refh 57 nA, and no tone figure moves by more than 0.01 dB. A clamp to vdda was worse (711 against 274 nA on a one-buffer bench at ff_hot), because the input pair's gate leakage then pulled the column to 1.0 V. beitone keeps its own buffer, whose locked rows are met, although the same clamp takes its power-down current from 0.996 to 0.753 uA in a copy of its bench.
 
-The kicks between the halves miss the -75 dBc row of core_diff: the differential comb THD of the columns' step means reads -71.3, -69.4 and -72.2 dBc at tt, ss_cold and ff_hot (core_steps, core_diff extracted with wire resistance, before the straps were cut).
+The kicks between the halves miss the -75 dBc row of core_diff: the differential comb THD of the columns' step means read -71.3, -69.4 and -72.2 dBc at tt, ss_cold and ff_hot (core_steps, core_diff extracted with wire resistance, before the straps were cut), and reads -70.5, -69.4 and -72.0 dBc on the final drawing (ci sign-off run of commit c6e42fb).
    Cause: two parts of about equal weight. The kicks on the taps (the tap's step mean) read -73.2, -72.3 and -74.0 dBc, set by the column capacitance (about 43 fF at rc: 17 fF of buffer input, 14 fF of switches, 12 fF of column wire) times the ladder's resistance at the taps. The columns' lag behind their taps reads -76.7, -73.5 and -77.3 dBc. It comes from the routed enable arrivals, which the difference keeps because outp's step k + 15 and outn's step k come from different enables. With every enable given the same delay, the lag falls from -77.8 to -90.1 dBc and the row's figure to -75.1 dBc (core_steps, tt, schematic).
    Attempt 1: switch NMOS 0.6 to 0.3 um, which cuts the column from 31 to 25.7 fF on the schematic. The figure moved from -73.0 to -73.5 dBc (core_steps, tt, schematic).
    Attempt 2: minimum NMOS (0.15 by 0.25 um) with the PMOS removed, in the rc netlist of tt. The tap kicks fell to -75.4 dBc but the lag rose to -72.1 dBc, because the higher switch resistance makes the settling vary more over the taps, and the figure read -69.9 dBc.
@@ -269,15 +269,24 @@ With the extracted wire resistors scaled by 1.64, the tap levels of the signed-o
 
 The stacked mids cost beitone 1.4 dB of HD2 at ss_cold (-67.55 against -68.91 dBc, tone, extracted core).
    Cause: the metal 2 area of the mids adds capacitance from the mid nets to the substrate. Scaling only that capacitance to 0.3 in the tone netlist gave back HD2 of -69.82 dBc, while balancing the capacitance of the mirrored pairs changed nothing (-67.57 dBc).
-   Fix: the mids are metals 3 to 5 alone, 0.6 um apart, which reads -68.49 dBc (tone, ss_cold, extracted core). The 0.4 dB left over stands in the hd2_ss_cold aim.
+   Fix: the mids are metals 3 to 5 alone, 0.6 um apart, which reads -68.49 dBc (tone, ss_cold, extracted core). The wider ladder below costs another 0.8 dB.
 
 The redrawn straps first had 77 DRC errors (V2.c1).
    Cause: the via2 cuts of the chain read-outs ran past the end of their metal 2 line.
    Fix: each read-out line runs to the top of its track.
 
-The wire spread row misses at ff_hot on both cores, and at tt on core: -79.49, -81.73 and -78.65 dBc at tt, ss_cold and ff_hot (wires bench, core and core_diff extracted with wire resistance), against -80 dBc.
+The wire spread row missed at ff_hot on both cores, and at tt: -79.49, -81.73 and -78.65 dBc at tt, ss_cold and ff_hot (wires bench, core and core_diff extracted with wire resistance), against -80 dBc.
    Cause: the rppd head contacts. Magic extracts about 0.41 Ohm a head (4.5 Ohm um over the width of 11 um), four heads a segment, so about 1.6 Ohm sits in every segment whatever its value, and it is a far larger share of the end segments (segment 1 is about 71 Ohm, segment 8 about 690 Ohm). With the contacts alone scaled by 2.2 the tap levels read -78.25 dBc at ff_hot, and with everything else scaled by 2.2, -90.1 dBc. The straps cannot change them, because rule Rppd.c allows the single contact bar only. The metal alone scaled by 1.64 reads -94.3 to -96.0 dBc over the corners.
    Attempt 1: stacked mids, plates, the end track nearest the row and via1 in 7 rows, -79.03 dBc at ff_hot.
    Attempt 2: the end track below the chain tracks, via1 in 12 rows and 9 um chain tracks, -78.61 dBc. The wire fell, but its pattern followed the segments less closely.
    Attempt 3: the end straps back nearest the row (2 um) and the mids sized in proportion, -79.16 dBc at ff_hot and -80.03 dBc at tt, with HD2 at ss_cold at -67.55 dBc (above).
-   Attempt 4: the mids on metals 3 to 5 alone, widths tuned again, -78.65 dBc at ff_hot with HD2 at ss_cold back to -68.49 dBc. This is the drawing signed off here. Making the metal cancel the contacts' error would pass the bench, but with metal and contacts varying on their own it reads about -82 against -86 dBc, so it was not done.
+   Attempt 4: the mids on metals 3 to 5 alone, widths tuned again, -78.65 dBc at ff_hot with HD2 at ss_cold back to -68.49 dBc. Making the metal cancel the contacts' error would pass the bench, but with metal and contacts varying on their own it reads about -82 against -86 dBc, so it was not done.
+   Fix: every rppd of the ladder is 16.5 um wide instead of 11 um, with its body as much longer, so the contacts of the end segments are a third smaller share of them (segment 1 is 72 Ohm with 1.09 Ohm of contacts). The pitch follows the width and the mids keep their widths. The row reads -83.17, -85.56 and -82.19 dBc on core and -83.17, -85.56 and -82.15 dBc on core_diff (wires bench, extracted with wire resistance), and the segments' mismatch falls (segment 1 at 0.18% sigma). The core grows to 597.6 by 243.4 um. Scaling the mids with the pitch as well gave 0.26 dB more margin but a core of 186,389 um2 and 0.14 dB less HD2 at ss_cold. The wider bodies carry about 2.25 times the poly area for the same resistance, and HD2 at ss_cold reads -67.73 dBc (tone, extracted core), 0.8 dB below the drawing of attempt 4. It stands in the hd2_ss_cold aim, and the THD row keeps 12.4 dB of margin.
+
+The first fit of the rppd at 16.5 um read each body 1 Ohm/um too high, so every segment came out about 8% short and the tap levels read -93 dBc at 1.0.
+   Cause: in an ngspice print of a length label followed by a negative expression, the label and the expression are parsed as one expression, so every printed value was the resistance plus the length.
+   Fix: the fit prints the expression alone. The body is 15.746 Ohm/um at 16.5 um, which matches 23.610 Ohm/um at 11 um, and the heads are 4.242 Ohm a resistor (model/ladder.py).
+
+The redrawn ladder raised beitone's HD2 at every corner: -71.8, -67.7 and -73.3 dBc at tt, ss_cold and ff_hot against -74.4, -68.9 and -77.3 dBc with the former straps (tone, extracted core, ci sign-off runs of commits c6e42fb and 2e4185e). THD reads -71.5, -67.6 and -72.9 dBc, and every locked row of beitone is still met, the THD row by 12.4 dB and its stretch row at tt by 6.5 dB.
+   Cause: not split at every corner by a run. At ss_cold the stacked mids cost 1.4 dB through their capacitance to the substrate, and the 16.5 um bodies, which carry about 2.25 times the poly area of the 11 um ones for the same resistance, another 0.8 dB (above). The even harmonics of the drawn ladder are what beitone_diff cancels, and its difference reads HD2 below -95 dBc at every corner.
+   Fix: none yet. The wires' spread row and the ladder's capacitance pull against each other in this drawing, and the next step is to take the straps' capacitance off the mid nets (TopMetal1 for the mids, with a quarter of Metal2's area capacitance at a similar sheet resistance) and run the tone bench at every corner. The hd2_ss_cold aim stands in signoff/pending.
