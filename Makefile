@@ -33,12 +33,16 @@ buffer-loop:
 bias-startup:
 	signoff sim signoff/beitone.toml bias_startup --corner $(CORNER)
 
-# behavioural model against the whole circuit at one corner
-.PHONY: model
+# behavioural models against the whole circuits at one corner
+.PHONY: model model-diff
 model: build
 	signoff sim signoff/beitone.toml model --corner $(CORNER) --samples 0
 
-# 1000-draw yield of the model at tt, outside ci; doc/yield.rst and its plot are committed
+model-diff: build
+	signoff sim signoff/beitone_diff.toml model --corner $(CORNER) --samples 0
+
+# 1000-draw yield of both models at tt, outside ci; doc/yield.rst, its plot and model/spread.json, the
+# spread that beitone_diff's model bench draws with in ci, are committed
 YIELD := build/yield
 YIELD_RUN = make yield on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
@@ -47,9 +51,13 @@ yield: build
 	signoff sim signoff/beitone.toml model --corner tt --samples 0 --out $(YIELD)/model
 	signoff sim signoff/beitone.toml model --corner tt --samples 2 -j 2 --out $(YIELD)/model_samples
 	signoff sim signoff/beitone.toml buffer_dc --corner tt --samples 16 --out $(YIELD)/buffer_dc
+	signoff sim signoff/beitone_diff.toml model --corner tt --samples 0 --out $(YIELD)/model_diff
+	signoff sim signoff/beitone_diff.toml model --corner tt --samples 2 -j 2 --out $(YIELD)/model_diff_samples
 	$(PYTHON) model/draws.py $(YIELD)/model/spec/model/tt/parameters.json $(YIELD)/buffer_dc/spec/buffer_dc \
 		--samples $(YIELD)/model_samples/spec/model/tt_sample_*/parameters.json \
-		--run "$(YIELD_RUN)" --record doc/yield.rst --plot doc/yield_hd3_hd5.png
+		--differential $(YIELD)/model_diff/spec/model/tt/parameters.json \
+		--differential-samples $(YIELD)/model_diff_samples/spec/model/tt_sample_*/parameters.json \
+		--run "$(YIELD_RUN)" --record doc/yield.rst --plot doc/yield.png --spread model/spread.json
 
 # the model bench at every corner, with the extracted core and with the schematic, and the tone
 # bench with the core's wire resistance, outside ci; the datasheet's table of views and its plots

@@ -1,7 +1,7 @@
 beitone_diff core steps: ladder and eight switch arrays driven by the sequencer, each column into its buffer
 
 .include circuits/bias_diff.spice
-.include circuits/buffer.spice
+.include circuits/buffer_diff.spice
 .include circuits/filter.spice
 .include benches/sequencer_drive.spice
 * routed arrival of each tap enable at the corner of {vddd}, from beitone_diff's own flow
@@ -32,14 +32,14 @@ xcore refh refl bias_en
 
 * buffers, summing filters and adc inputs as the columns' load
 xbias bias_en ibiasp0 ibiasp1 ibiasp2 ibiasp3 ibiasn0 ibiasn1 ibiasn2 ibiasn3 vdda 0 bias_diff
-xbufferp0 colp0 bufp0 ibiasp0 bias_en vdda 0 buffer
-xbufferp1 colp1 bufp1 ibiasp1 bias_en vdda 0 buffer
-xbufferp2 colp2 bufp2 ibiasp2 bias_en vdda 0 buffer
-xbufferp3 colp3 bufp3 ibiasp3 bias_en vdda 0 buffer
-xbuffern0 coln0 bufn0 ibiasn0 bias_en vdda 0 buffer
-xbuffern1 coln1 bufn1 ibiasn1 bias_en vdda 0 buffer
-xbuffern2 coln2 bufn2 ibiasn2 bias_en vdda 0 buffer
-xbuffern3 coln3 bufn3 ibiasn3 bias_en vdda 0 buffer
+xbufferp0 colp0 bufp0 ibiasp0 bias_en vdda 0 buffer_diff
+xbufferp1 colp1 bufp1 ibiasp1 bias_en vdda 0 buffer_diff
+xbufferp2 colp2 bufp2 ibiasp2 bias_en vdda 0 buffer_diff
+xbufferp3 colp3 bufp3 ibiasp3 bias_en vdda 0 buffer_diff
+xbuffern0 coln0 bufn0 ibiasn0 bias_en vdda 0 buffer_diff
+xbuffern1 coln1 bufn1 ibiasn1 bias_en vdda 0 buffer_diff
+xbuffern2 coln2 bufn2 ibiasn2 bias_en vdda 0 buffer_diff
+xbuffern3 coln3 bufn3 ibiasn3 bias_en vdda 0 buffer_diff
 xfilterp bufp0 bufp1 bufp2 bufp3 outp 0 filter
 xfiltern bufn0 bufn1 bufn2 bufn3 outn 0 filter
 cadcp outp 0 2p
@@ -62,8 +62,8 @@ cadcn outn 0 2p
 set num_threads=1
 set filetype=binary
 
-* the measure reads the ring's first period alone, 0.24 to 0.74 us, and steps at the tone bench's 0.2 ns ceiling
-tran 0.1n 0.8u 0 0.2n
+* the measure reads the ring's first period alone, 0.242 to 0.742 us, and steps at the tone bench's 0.2 ns ceiling
+tran 0.1n 0.75u 0 0.2n
 write core_steps.raw all
 .endc
 

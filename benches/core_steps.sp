@@ -52,9 +52,10 @@ set num_threads=1
 set filetype=binary
 
 * the measure reads the ring's first period alone, 0.24 to 0.74 us, so the run ends about three clocks after it.
-* the tone bench's 0.2 ns step ceiling resolves each switch's kick as that bench does; at 0.25 ns
+* the measure reads the ring's first period alone, 0.242 to 0.742 us. the tone bench's 0.2 ns step ceiling
+* resolves each switch's kick as that bench does; at 0.25 ns
 * the step areas of mismatch sample 1 once put HD5 at out 3.5 dB away from the tone bench's own columns
-tran 0.1n 0.8u 0 0.2n
+tran 0.1n 0.75u 0 0.2n
 write core_steps.raw all
 .endc
 

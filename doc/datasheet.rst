@@ -369,7 +369,7 @@ The yield below draws the ladder's half-segments and the summing resistors from 
 
 .. include:: yield.rst
 
-.. image:: yield_hd3_hd5.png
+.. image:: yield.png
 
 Layout
 ------

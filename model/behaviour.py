@@ -95,6 +95,11 @@ def settling_areas(levels, settling, middle):
     return -step * lag + kick
 
 
+def arrival_areas(levels, arrival):
+    """Area of each step whose switch turns on arrival seconds late, one arrival a step."""
+    return -(levels - np.roll(levels, 1)) * arrival
+
+
 def buffer_levels(levels, buffer, middle):
     u = levels - middle
     output = buffer.level + buffer.a1 * u + buffer.a2 * u**2 + buffer.a3 * u**3
@@ -122,9 +127,9 @@ def filter_response(filter):
     return 1 / (1 + s * filter.b1 + s**2 * filter.b2)
 
 
-def path_harmonics(taps, path, middle):
+def path_harmonics(taps, path, middle, arrival=0.0):
     levels = column_levels(taps, path.shift)
-    areas = settling_areas(levels, path.settling, middle) + path.residual
+    areas = settling_areas(levels, path.settling, middle) + path.residual + arrival_areas(levels, arrival)
     output, slope = buffer_levels(levels, path.buffer, middle)
     own = settling_areas(levels, path.buffer_settling, middle)
     return staircase_harmonics(output, areas * slope + own) * pole(path.buffer.pole_hz)

@@ -34,7 +34,7 @@ NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e9
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-GATE = re.compile(r"v\(xcore\.xarray(\d+)\.xgate(\d+)\.gate\)")
+GATE = re.compile(r"v\(xcore\.xarray(n?\d+)\.xgate(\d+)\.gate\)")
 
 
 class BenchError(ValueError):
@@ -82,10 +82,10 @@ def assemble(deck, body_lines=()):
     return "\n".join(text) + "\n"
 
 
-def steps_deck(netlist):
+def steps_deck(netlist, deck=STEPS_DECK):
     # ngspice drops a .save of a node that does not exist without a word, and an extracted core
     # has flat gate nets, so the saved names follow the view
-    text = assemble(STEPS_DECK)
+    text = assemble(deck)
     if view(netlist) == "extracted core":
         text = GATE.sub(r"v(xcore.xarray\1_xgate\2_gate)", text)
     return text
@@ -101,8 +101,10 @@ def simulate(decks, folder):
                                                  stdout=log, stderr=subprocess.STDOUT)))
     failures = []
     for name, log, process in runs:
-        process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
+        print(f"{name}: {usage.ru_utime + usage.ru_stime:.1f} s of cpu time")
         output = (folder / f"{name}.log").read_text(errors="replace")
         errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
         if process.returncode != 0 or errors:
@@ -119,11 +121,17 @@ def enables_of_state(state):
             for a, shift in enumerate(behaviour.SHIFTS)}
 
 
-def states_control(vddd):
-    nodes = ([f"v(xbeitone.xcore.tap{j})" for j in range(behaviour.TAPS)]
-             + [f"v(xbeitone.col{a})" for a in range(4)]
-             + [f"v(xbeitone.buf{a})" for a in range(4)] + ["v(out)"])
-    lines = [".control", "set num_threads=1", "set filetype=binary"]
+def enable_sources():
+    return [f"ven{enable} en{enable} 0 0" for enable in range(len(behaviour.SHIFTS) * behaviour.TAPS)]
+
+
+def states_control(vddd, columns=("col",), buffers=("buf",), outputs=("v(out)",)):
+    ac_nodes = ([f"v(xbeitone.{name}{a})" for name in columns for a in range(4)]
+                + [f"v(xbeitone.{name}{a})" for name in buffers for a in range(4)] + list(outputs))
+    nodes = [f"v(xbeitone.xcore.tap{j})" for j in range(behaviour.TAPS)] + ac_nodes
+
+    # klu halves the time of each operating point, which falls back to gmin stepping at every state
+    lines = enable_sources() + [".options klu", ".control", "set num_threads=1", "set filetype=binary"]
     on = set()
     for state in range(behaviour.STEPS):
         wanted = enables_of_state(state)
@@ -134,13 +142,19 @@ def states_control(vddd):
         on = wanted
         lines += ["op", f"write state{state}.raw {' '.join(nodes)}"]
 
-    # ac and noise with the ring in its last state, both references moving together
+    # ac with the ring in its last state, both references moving together
     lines += ["alter @vrefh[acmag] = 1", "alter @vrefl[acmag] = 1",
-              f"ac dec 20 {AC_START_HZ:g} {AC_STOP_HZ:g}",
-              "write ac.raw " + " ".join([f"v(xbeitone.col{a})" for a in range(4)]
-                                         + [f"v(xbeitone.buf{a})" for a in range(4)] + ["v(out)"]),
-              f"noise v(out) vrefh dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-              "write noise.raw onoise_total", ".endc"]
+              f"ac dec 20 {AC_START_HZ:g} {AC_STOP_HZ:g}", f"write ac.raw {' '.join(ac_nodes)}", ".endc"]
+    return lines
+
+
+def noise_control(vddd, output="v(out)"):
+    """Noise at the ring's last state, on the default solver, since klu breaks .noise."""
+    lines = enable_sources() + [".control", "set num_threads=1", "set filetype=binary"]
+    lines += [f"alter ven{enable} dc = {vddd}" for enable in sorted(enables_of_state(behaviour.STEPS - 1))]
+    lines += ["alter @vrefh[acmag] = 1", "alter @vrefl[acmag] = 1",
+              f"noise {output} vrefh dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}", "write noise.raw onoise_total",
+              ".endc"]
     return lines
 
 
@@ -181,11 +195,14 @@ def dynamic_parameters(folder, weights):
         poles.append(parameters.fit_pole(frequency, ratio, behaviour.FUNDAMENTAL_HZ))
     total = sum(w * find_vector(vectors, f"v(xbeitone.buf{a})") for a, w in enumerate(weights))
     filter = parameters.fit_filter(frequency, find_vector(vectors, "v(out)") / total)
+    return poles, filter, output_noise_uv(folder)
 
+
+def output_noise_uv(folder):
     total = find_vector(read_raw(folder / "noise.raw"), "onoise_total", "v(onoise_total)")
     if total.size != 1 or not total[0] > 0:
         raise BenchError("the noise analysis gave no integrated output noise")
-    return poles, filter, 1e6 * float(total[0])
+    return 1e6 * float(total[0])
 
 
 # settling of each column and buffer, from the core's own step bench
@@ -202,13 +219,15 @@ def step_records(folder):
     return records
 
 
-def path_parameters(shift, record, taps, middle, buffer, weight):
+def path_parameters(shift, record, taps, middle, buffer, weight, arrival=0.0):
     (levels, areas), (outputs, output_areas) = record
     order = parameters.model_order(levels, taps, shift)
     levels, areas, outputs, output_areas = levels[order], areas[order], outputs[order], output_areas[order]
 
-    settling = parameters.fit_settling(levels, areas, middle)
-    residual = parameters.settling_residual(levels, areas, settling, middle)
+    # the enables' own lateness is a term of its own, so the fit takes it out first
+    switched = areas - behaviour.arrival_areas(levels, arrival)
+    settling = parameters.fit_settling(levels, switched, middle)
+    residual = parameters.settling_residual(levels, switched, settling, middle)
     own = parameters.buffer_own_areas(levels, areas, outputs, output_areas, buffer, middle)
     return behaviour.Path(shift, settling, residual, buffer, parameters.fit_settling(levels, own, middle), weight)
 
@@ -223,8 +242,9 @@ def main(arguments):
     folder = FilePath(environment("SIGNOFF_DIR"))
     vddd = float(environment("SIGNOFF_VDDD"))
 
-    # the three runs share no result, so they run side by side, one thread each
+    # the runs share no result, so they run side by side, one thread each
     simulate({"states": assemble(STATES, states_control(vddd)),
+              "noise": assemble(STATES, noise_control(vddd)),
               "core_steps": steps_deck(environment("SIGNOFF_NETLIST")),
               "tone": assemble(TONE_DECK)}, folder)
 

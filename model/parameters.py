@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 
+from . import differential
 from .behaviour import (SHIFTS, STEPS, TAPS, Buffer, Filter, ModelError, Path, Settling, buffer_levels,
                         column_levels, settling_areas)
 
@@ -114,14 +115,31 @@ def fit_filter(frequencies, response):
 
 # parameter file
 
+def _path_records(paths):
+    return [{"shift": p.shift, "weight": p.weight, "settling": vars(p.settling),
+             "residual": [float(x) for x in p.residual], "buffer": vars(p.buffer),
+             "buffer_settling": vars(p.buffer_settling)} for p in paths]
+
+
 def write(path, taps, middle, paths, filter, notes):
     record = {
         "taps_v": [float(v) for v in taps],
         "middle_v": float(middle),
-        "paths": [{"shift": p.shift, "weight": p.weight, "settling": vars(p.settling),
-                   "residual": [float(x) for x in p.residual], "buffer": vars(p.buffer),
-                   "buffer_settling": vars(p.buffer_settling)} for p in paths],
+        "paths": _path_records(paths),
         "filter": vars(filter),
+        "notes": notes,
+    }
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
+def write_differential(path, model, notes):
+    record = {
+        "taps_v": [float(v) for v in model.taps],
+        "middle_v": float(model.middle),
+        "positive": {"paths": _path_records(model.positive.paths), "filter": vars(model.positive.filter)},
+        "negative": {"paths": _path_records(model.negative.paths), "filter": vars(model.negative.filter)},
+        "arrival_s": [[float(x) for x in row] for row in model.arrival],
         "notes": notes,
     }
     with open(path, "w") as handle:
@@ -141,7 +159,7 @@ def _fields(record, cls, where):
     return cls(**{name: _number(record[name], f"{where}.{name}") for name in names})
 
 
-def read(path):
+def _record(path, keys):
     try:
         with open(path) as handle:
             record = json.load(handle)
@@ -149,30 +167,59 @@ def read(path):
         raise ModelError(f"{path}: not a parameter file ({error})") from None
     if not isinstance(record, dict):
         raise ModelError(f"{path}: not a parameter file")
-    for key in ("taps_v", "middle_v", "paths", "filter"):
+    for key in keys:
         if key not in record:
             raise ModelError(f"{path}: no {key}")
+    return record
 
+
+def _taps(path, record):
     taps = record["taps_v"]
     if not isinstance(taps, list) or len(taps) != TAPS:
         raise ModelError(f"{path}: {TAPS} tap levels expected")
-    taps = np.array([_number(v, f"taps_v[{j}]") for j, v in enumerate(taps)])
-    middle = _number(record["middle_v"], "middle_v")
+    return np.array([_number(v, f"taps_v[{j}]") for j, v in enumerate(taps)]), _number(record["middle_v"], "middle_v")
 
+
+def _paths(path, entries, where="paths"):
     paths = []
-    if not isinstance(record["paths"], list) or len(record["paths"]) != ARRAYS:
-        raise ModelError(f"{path}: {ARRAYS} paths expected")
-    for a, entry in enumerate(record["paths"]):
+    if not isinstance(entries, list) or len(entries) != ARRAYS:
+        raise ModelError(f"{path}: {ARRAYS} {where} expected")
+    for a, entry in enumerate(entries):
+        name = f"{where}[{a}]"
         if not isinstance(entry, dict) or entry.get("shift") != SHIFTS[a]:
-            raise ModelError(f"{path}: path {a} must have the shift {SHIFTS[a]}")
+            raise ModelError(f"{path}: {name} must have the shift {SHIFTS[a]}")
         residual = entry.get("residual")
         if not isinstance(residual, list) or len(residual) != STEPS:
-            raise ModelError(f"{path}: path {a} needs {STEPS} residual areas")
+            raise ModelError(f"{path}: {name} needs {STEPS} residual areas")
         paths.append(Path(SHIFTS[a],
-                          _fields(entry.get("settling"), Settling, f"paths[{a}].settling"),
-                          np.array([_number(x, f"paths[{a}].residual[{k}]") for k, x in enumerate(residual)]),
-                          _fields(entry.get("buffer"), Buffer, f"paths[{a}].buffer"),
-                          _fields(entry.get("buffer_settling"), Settling, f"paths[{a}].buffer_settling"),
-                          _number(entry.get("weight"), f"paths[{a}].weight")))
+                          _fields(entry.get("settling"), Settling, f"{name}.settling"),
+                          np.array([_number(x, f"{name}.residual[{k}]") for k, x in enumerate(residual)]),
+                          _fields(entry.get("buffer"), Buffer, f"{name}.buffer"),
+                          _fields(entry.get("buffer_settling"), Settling, f"{name}.buffer_settling"),
+                          _number(entry.get("weight"), f"{name}.weight")))
+    return paths
 
-    return taps, middle, paths, _fields(record["filter"], Filter, "filter")
+
+def read(path):
+    record = _record(path, ("taps_v", "middle_v", "paths", "filter"))
+    taps, middle = _taps(path, record)
+    return taps, middle, _paths(path, record["paths"]), _fields(record["filter"], Filter, "filter")
+
+
+def read_differential(path):
+    record = _record(path, ("taps_v", "middle_v", "positive", "negative", "arrival_s"))
+    taps, middle = _taps(path, record)
+    halves = []
+    for name in ("positive", "negative"):
+        entry = record[name]
+        if not isinstance(entry, dict) or "paths" not in entry or "filter" not in entry:
+            raise ModelError(f"{path}: {name} must hold paths and filter")
+        halves.append(differential.Half(_paths(path, entry["paths"], f"{name}.paths"),
+                                        _fields(entry["filter"], Filter, f"{name}.filter")))
+    arrival = record["arrival_s"]
+    if not isinstance(arrival, list) or len(arrival) != ARRAYS or any(
+            not isinstance(row, list) or len(row) != STEPS for row in arrival):
+        raise ModelError(f"{path}: arrival_s must hold {STEPS} arrivals for each of {ARRAYS} arrays")
+    arrival = np.array([[_number(x, f"arrival_s[{a}][{k}]") for k, x in enumerate(row)]
+                        for a, row in enumerate(arrival)])
+    return differential.Differential(taps, middle, *halves, arrival)

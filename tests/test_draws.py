@@ -117,4 +117,5 @@ def test_draws_repeat_with_their_seed():
     second = draws.run_draws(cosine_taps(), MIDDLE, paths(), Filter(4e-8, 3.6e-16), spread, count=20)
     assert np.array_equal(first["full"], second["full"])
     # without the second factor the 3rd harmonic of the ladder's mismatch is no longer nulled
-    assert np.median(first["first"][:, 0]) > np.median(first["full"][:, 0])
+    hd3 = draws.FIGURES.index("hd3_dbc")
+    assert np.median(first["first"][:, hd3]) > np.median(first["full"][:, hd3])
