@@ -290,3 +290,19 @@ The first fit of the rppd at 16.5 um read each body 1 Ohm/um too high, so every 
 The redrawn ladder raised beitone's HD2 at every corner: -71.8, -67.7 and -73.3 dBc at tt, ss_cold and ff_hot against -74.4, -68.9 and -77.3 dBc with the former straps (tone, extracted core, ci sign-off runs of commits c6e42fb and 2e4185e). THD reads -71.5, -67.6 and -72.9 dBc, and every locked row of beitone is still met, the THD row by 12.4 dB and its stretch row at tt by 6.5 dB.
    Cause: not split at every corner by a run. At ss_cold the stacked mids cost 1.4 dB through their capacitance to the substrate, and the 16.5 um bodies, which carry about 2.25 times the poly area of the 11 um ones for the same resistance, another 0.8 dB (above). The even harmonics of the drawn ladder are what beitone_diff cancels, and its difference reads HD2 below -95 dBc at every corner.
    Fix: none yet. The wires' spread row and the ladder's capacitance pull against each other in this drawing, and the next step is to take the straps' capacitance off the mid nets (TopMetal1 for the mids, with a quarter of Metal2's area capacitance at a similar sheet resistance) and run the tone bench at every corner. The hd2_ss_cold aim stands in signoff/pending.
+
+Model of beitone_diff
+---------------------
+
+The model bench's operating points of the 30 ring states took most of its time: 120 to 130 s of CPU for each seed of beitone_diff, about 4 s a state.
+   Cause: every operating point of the whole circuit starts from zero, falls back to gmin stepping, and does so at each state.
+   Attempt: one dc sweep of a source that steps the ring through its states, with each enable a behavioural source of unit steps, so that each point starts from the last. The sweep fell back to gmin stepping at each point as well and was stopped after 12 minutes of CPU.
+   Fix: separate operating points on KLU, about 3.8 s a state against 5.4 s on the default solver, with the noise analysis in a deck of its own on the default solver, since KLU breaks .noise. beitone's model bench gives the same figures to the last digit (make yield on commit 05bd536 against the ci sign-off run of commit c6e42fb).
+
+The first fault tried for beitone_diff, buffer_diff's tail clamp with its gate on bias_en instead of enable_n, was no catch.
+   Cause: the clamp then holds the tail at vssa while the buffer runs, so its loop bench stopped on a timestep too small at tt and lost its gain crossing at ss_cold and ff_hot, where signoff voids the run. A crash or a voided run is not a failing figure.
+   Fix: the planted fault types buffer_diff's Miller capacitor with a tenth of its length (tests/faults/buffer_diff_miller_short.patch), which gives phase margins of -43.2, -30.1 and -46.2 degrees at tt, ss_cold and ff_hot and fails buffer_stability_diff.
+
+core_diff's tap levels on KLU read -100.1 dBc at tt against -104.1 dBc on the default solver, and took 137 against about 165 s of CPU.
+   Cause: at -100 dBc the comb THD of the tap levels is within the reach of the operating point's convergence tolerance, so the solver moves it by 4 dB. The row's limit is -80 dBc.
+   Fix: the taps deck keeps the default solver. The tap_levels row of core_diff reads the wires bench's run at the extracted wire instead of a core_taps run of its own, the same deck on the same netlist, which saves three runs of about 165 s.
