@@ -52,19 +52,35 @@ yield: build
 		--run "$(YIELD_RUN)" --record doc/yield.rst --plot doc/yield_hd3_hd5.png
 
 # the model bench at every corner, with the extracted core and with the schematic, and the tone
-# bench with the core's wire resistance, outside ci; the datasheet's table of views and its plots
-# are committed
+# bench with the core's wire resistance, then beitone_diff's tone both ways, outside ci; the
+# datasheet's tables of views and their plots are committed
 VIEWS := build/views
 VIEWS_RUN = make views on commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
-.PHONY: views
+# the stamp is passed down because the first part rewrites committed files before the second starts,
+# and the parts run one after the other to keep three ngspice at most
+.PHONY: views views-beitone views-diff
 views: build
+	$(MAKE) views-beitone VIEWS_RUN="$(VIEWS_RUN)"
+	$(MAKE) views-diff VIEWS_RUN="$(VIEWS_RUN)"
+
+views-beitone: build
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(VIEWS)/extracted
 	signoff sim signoff/beitone.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --schematic --out $(VIEWS)/schematic
 	signoff sim signoff/beitone.toml tone --corner tt,ss_cold,ff_hot --samples 0 -j 3 -D core_parasitics=rc --out $(VIEWS)/wires
 	$(PYTHON) model/plot_views.py $(VIEWS) --run "$(VIEWS_RUN)" --table doc/views.rst --plot doc/thd_corners.png
 	$(PYTHON) model/measure/plot_tone.py $(VIEWS)/extracted/spec/model/tt/tone.raw doc/tone_tt.png doc/wakeup_tt.png \
 		"tone, tt, extracted core ($(VIEWS_RUN))"
+
+# beitone_diff with core_diff extracted with capacitance alone and with its wire resistance too,
+# the cpu time of each run in $(VIEWS)/cpu
+views-diff: build
+	mkdir -p $(VIEWS)/cpu
+	/usr/bin/time -f "diff_c %U s user %S s system" -o $(VIEWS)/cpu/diff_c.txt \
+		signoff sim signoff/beitone_diff.toml tone_diff --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(VIEWS)/diff_c
+	/usr/bin/time -f "diff_wires %U s user %S s system" -o $(VIEWS)/cpu/diff_wires.txt \
+		signoff sim signoff/beitone_diff.toml tone_diff --corner tt,ss_cold,ff_hot --samples 0 -j 3 -D core_parasitics=rc --out $(VIEWS)/diff_wires
+	$(PYTHON) model/plot_views_diff.py $(VIEWS) --run "$(VIEWS_RUN)" --table doc/views_diff.rst --plot doc/tone_diff_tt.png
 
 # block benches at the crossings of the corner ranges, outside ci, one core a worker
 CROSSINGS_WORKERS ?= 2
