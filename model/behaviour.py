@@ -147,7 +147,10 @@ def amplitudes(harmonics):
 
 
 def figures(taps, middle, paths, filter):
-    levels = amplitudes(output_harmonics(taps, middle, paths, filter))
+    return spectrum_figures(amplitudes(output_harmonics(taps, middle, paths, filter)))
+
+
+def spectrum_figures(levels):
     return {
         "thd_dbc": thd_dbc(levels),
         "hd2_dbc": hd_dbc(levels, 2),

@@ -186,16 +186,16 @@ def static_parameters(states):
     return taps, columns, buffers, weights
 
 
-def dynamic_parameters(folder, weights):
+def dynamic_parameters(folder, weights, column="col", buffer="buf", output="out"):
+    """Each buffer's pole and the filter of one output, from the ac run."""
     vectors = read_raw(folder / "ac.raw")
     frequency = np.real(find_vector(vectors, "frequency"))
     poles = []
     for a in range(4):
-        ratio = find_vector(vectors, f"v(xbeitone.buf{a})") / find_vector(vectors, f"v(xbeitone.col{a})")
+        ratio = find_vector(vectors, f"v(xbeitone.{buffer}{a})") / find_vector(vectors, f"v(xbeitone.{column}{a})")
         poles.append(parameters.fit_pole(frequency, ratio, behaviour.FUNDAMENTAL_HZ))
-    total = sum(w * find_vector(vectors, f"v(xbeitone.buf{a})") for a, w in enumerate(weights))
-    filter = parameters.fit_filter(frequency, find_vector(vectors, "v(out)") / total)
-    return poles, filter, output_noise_uv(folder)
+    total = sum(w * find_vector(vectors, f"v(xbeitone.{buffer}{a})") for a, w in enumerate(weights))
+    return poles, parameters.fit_filter(frequency, find_vector(vectors, f"v({output})") / total)
 
 
 def output_noise_uv(folder):
@@ -250,7 +250,8 @@ def main(arguments):
 
     taps, columns, buffers, weights = static_parameters(read_states(folder))
     middle = (taps[0] + taps[-1]) / 2
-    poles, filter, noise_uv = dynamic_parameters(folder, weights)
+    poles, filter = dynamic_parameters(folder, weights)
+    noise_uv = output_noise_uv(folder)
     records = step_records(folder)
 
     paths = []

@@ -7,7 +7,7 @@ import numpy as np
 
 if __package__:
     from . import behaviour, differential, draws, parameters
-    from .bench import (BenchError, assemble, environment, noise_control, output_noise_uv, path_parameters,
+    from .bench import (BenchError, assemble, dynamic_parameters, environment, noise_control, output_noise_uv, path_parameters,
                         read_states, simulate, states_control, steps_deck, view)
     from .measure.command import print_figures, run
     from .measure.rawfile import find_vector, read_raw
@@ -16,7 +16,7 @@ if __package__:
 else:
     sys.path.insert(0, str(FilePath(__file__).resolve().parents[1]))
     from model import behaviour, differential, draws, parameters
-    from model.bench import (BenchError, assemble, environment, noise_control, output_noise_uv, path_parameters,
+    from model.bench import (BenchError, assemble, dynamic_parameters, environment, noise_control, output_noise_uv, path_parameters,
                              read_states, simulate, states_control, steps_deck, view)
     from model.measure.command import print_figures, run
     from model.measure.rawfile import find_vector, read_raw
@@ -86,17 +86,6 @@ def static_parameters(states):
     return taps, halves
 
 
-def half_dynamics(folder, letter, weights):
-    vectors = read_raw(folder / "ac.raw")
-    frequency = np.real(find_vector(vectors, "frequency"))
-    poles = []
-    for a in range(4):
-        ratio = find_vector(vectors, f"v(xbeitone.buf{letter}{a})") / find_vector(vectors, f"v(xbeitone.col{letter}{a})")
-        poles.append(parameters.fit_pole(frequency, ratio, behaviour.FUNDAMENTAL_HZ))
-    total = sum(w * find_vector(vectors, f"v(xbeitone.buf{letter}{a})") for a, w in enumerate(weights))
-    return poles, parameters.fit_filter(frequency, find_vector(vectors, f"v(out{letter})") / total)
-
-
 # settling of each column and buffer, from core_diff's step bench
 
 def step_records(folder, letter):
@@ -115,7 +104,7 @@ def fit(folder, vddd):
     fitted = {}
     for name, letter in HALVES:
         seen, columns, buffers, weights = halves[name]
-        poles, filter = half_dynamics(folder, letter, weights)
+        poles, filter = dynamic_parameters(folder, weights, f"col{letter}", f"buf{letter}", f"out{letter}")
         records = step_records(folder, letter)
         paths = []
         for a, shift in enumerate(behaviour.SHIFTS):

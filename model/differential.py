@@ -3,8 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .behaviour import (SHIFTS, STEPS, Filter, ModelError, amplitudes, filter_response, path_harmonics,
-                        tap_of_step)
-from .measure.spectrum import fundamental_mv, hd_dbc, spur_dbc, thd_dbc
+                        spectrum_figures, tap_of_step)
+from .measure.spectrum import fundamental_mv, thd_dbc
 
 
 @dataclass
@@ -58,13 +58,5 @@ def figures(model):
     outp, outn = output_harmonics(model)
     levels = amplitudes(outp - outn)
     common = amplitudes((outp + outn) / 2)
-    return {
-        "thd_dbc": thd_dbc(levels),
-        "hd2_dbc": hd_dbc(levels, 2),
-        "hd3_dbc": hd_dbc(levels, 3),
-        "hd5_dbc": hd_dbc(levels, 5),
-        "spur_dbc": spur_dbc(levels),
-        "fundamental_mv": fundamental_mv(levels),
-        "cm_fundamental_mv": fundamental_mv(common),
-        "outp_thd_dbc": thd_dbc(amplitudes(outp)),
-    }
+    return {**spectrum_figures(levels), "cm_fundamental_mv": fundamental_mv(common),
+            "outp_thd_dbc": thd_dbc(amplitudes(outp))}

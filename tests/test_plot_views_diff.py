@@ -7,6 +7,7 @@ import pytest
 
 from model import plot_views_diff
 from model.plot_views import CORNERS, ViewsError
+from test_spectrum import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = "make views on commit 0000000"
@@ -34,17 +35,6 @@ def figures_for(view, corner):
     # a value of its own for each view and corner, so a swap shows
     shift = 0.1 * CORNERS.index(corner) + (1.0 if view == "diff_wires" else 0.0)
     return {name: value + shift for name, value in FIGURES.items()}
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    lines = ["Title: tone_diff case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    lines += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
-    lines += ["Binary:"]
-    data = np.stack([vectors[name] for name in names], axis=1).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + data.tobytes())
-    return path
 
 
 def halves(t):
