@@ -100,8 +100,9 @@ Electrical characteristics
 
 Min and max are over the three corners and typ is at tt, unless a row names one corner. Each figure comes from one of three runs:
 
-- sign-off: `make test` run by `.ci/run` on a clean clone of commit c6e42fb, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/beitone_diff.toml, signoff/core.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/core_diff.toml; beitone's benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
-- views: `make views` on commit c975b1a, before the ladder was drawn again with wider resistors and stacked straps, the model bench at each corner with the extracted core and again with the schematic, and the tone bench with the core's wire resistance extracted too (table below);
+- sign-off: `make test` run by `.ci/run` on a clean clone of commit 0521ab5, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/beitone_diff.toml, signoff/core.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/core_diff.toml; beitone's benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
+- views: `make views`, beitone's part on commit 4d3ebe9 and beitone_diff's on commit bebf679, the model bench at each corner with the extracted core and again with the schematic, and the tone benches with the cores' wire resistance extracted too (tables below);
+- yield: `make yield` on commit 05bd536, the 1000-draw yield of both models at tt;
 - flow: the flow bench of the same sign-off run, from OpenSTA at the typical library.
 
 For distortion, min is the best corner and max the worst. The supply currents of the sequencer are estimates of OpenSTA with activities set by hand, and the noise is an estimate from .noise of the whole circuit held at one ring state, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
@@ -363,9 +364,9 @@ Behavioural model and yield
 
 model/behaviour.py holds the model as its equations. The 16 tap levels follow from the segment resistances. Each column steps through its levels and settles, every step leaving an error area made of a lag of the switch that grows with the tap and the step, and the kick of the switches' charge, plus a residual that is each step's own. Each buffer applies its dc polynomial (level, a1, a2, a3 about the middle of the span), its own step error from its input pair's response to the kicks, and its closed-loop pole. The four paths are summed with their weights and pass the two-pole filter, and the spectrum of one period is taken with the same code as the tone bench's. Its bench (model/bench.py) runs three decks of its own through signoff's header and netlist at the corner and seed: operating points of the whole circuit held at each of the 30 ring states, with an ac and a noise analysis at the last, the core's step bench, whose first period after the ring's hold gives the step terms, and the tone run that the model is held to.
 
-On the two fixed mismatch seeds at tt the model reads -69.7 and -69.2 dBc of THD against -71.6 and -70.3 dBc of the whole circuit (sign-off run, thd_error_db 1.93 and 1.12 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.5 dB of the whole circuit at every corner with the extracted core, and within 1.1 dB with the schematic (views run). Step terms taken from the first period of the step bench, where the buffer outputs still drift by 110 to 150 uV, put the error at tt without mismatch at 1.13 dB, against 0.89 dB from the last period of a 1.3 us run of the same deck (scratch run of the model bench's own decks). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -29.2 and -34.9 dBc on the two seeds (sign-off run) and fails the row model_thd.
+On the two fixed mismatch seeds at tt the model reads -69.7 and -69.2 dBc of THD against -71.6 and -70.3 dBc of the whole circuit (sign-off run, thd_error_db 1.93 and 1.12 dB, row model_agreement at most 3 dB). Without mismatch it lies within 1.5 dB of the whole circuit at every corner with the extracted core (1.47, 1.35 and 1.44 dB at tt, ss_cold and ff_hot), and within 1.9 dB with the schematic (1.79, 1.26 and 1.84 dB, views run). Step terms taken from the first period of the step bench, where the buffer outputs still drift by 110 to 150 uV, put the error at tt without mismatch at 1.13 dB, against 0.89 dB from the last period of a 1.3 us run of the same deck (scratch run of the model bench's own decks). A buffer output load typed with a tenth of its fingers (tests/faults/buffer_load_narrow.patch) moves the model's THD to -29.2 and -34.9 dBc on the two seeds (sign-off run) and fails the row model_thd.
 
-The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. `make yield` took about 8 minutes while other runs shared the machine, nearly all of it in the three model bench runs and the 16 buffer samples that it makes; the 1000 draws took about a second of CPU time. The 16 fixed seeds of the whole circuit lie inside the model's distribution, with a worst HD3 of -79.3 dBc and HD5 of -84.5 dBc (sign-off run) against the model's worst of 1000 at -77.3 and -80.7 dBc (yield run, before the ladder was drawn again).
+The yield below draws the ladder's half-segments and the summing resistors from the kit's rppd mismatch terms, the buffers' polynomial terms from the 16 fixed-seed samples of the buffer's dc bench, and a random area on every step from the spread that the switches' own mismatch showed on the two seeds of the model bench. It is the model's, with each step drawn on its own. The same run gives beitone_diff's yield beside beitone's (beitone_diff, below). `make yield` took 16 minutes while other runs shared the machine, nearly all of it in the six model bench runs and the 16 buffer samples that it makes, and the 2000 draws took 3 s of CPU time. The 16 fixed seeds of the whole circuit lie inside the model's distribution, with a worst HD3 of -79.3 dBc and HD5 of -84.5 dBc (sign-off run) against the model's worst of 1000 at -76.2 and -80.2 dBc, and a median worst of 16 at -78.3 and -83.8 dBc (yield run).
 
 .. include:: yield.rst
 
@@ -557,6 +558,89 @@ The figures below are from the sign-off run named above (signoff/beitone_diff.to
 
 The common mode carries almost none of the fundamental, because the two halves swing in antiphase about the same level. The distortion of the difference is set by its odd harmonics (HD3 near -77 dBc), which the kicks between the halves and the enables' arrival errors leave in it (core_diff below). The current into a held output is negative, so it flows out of the pin into the 0.6 V source.
 
+The buffer_diff loop bench also carries beitone_diff's own planted fault, the Miller capacitor typed with a tenth of its length (tests/faults/buffer_diff_miller_short.patch), which leaves phase margins of -43.2, -30.1 and -46.2 degrees at tt, ss_cold and ff_hot and fails buffer_stability_diff.
+
+The views of beitone_diff are its tone_diff run at each corner with core_diff extracted with capacitance alone, as in the sign-off, and again with its wire resistance. The wire moves THD by 0.4 dB at most.
+
+.. include:: views_diff.rst
+
+.. image:: tone_diff_tt.png
+
+The spectrum above is of outp - outn at tt with core_diff extracted with capacitance, from the views run (model/plot_views_diff.py).
+
+model/differential.py holds beitone_diff's model. Its two halves are beitone's paths: the positive half reads the 16 tap levels of the one ladder, and the negative half reads them in reverse order, so it sees the same ladder upside down. Each half has its own four columns, buffers and summing filter, with the terms of beitone's model. A step's error is its area against the step's end level, so a kick counts by its area as in the step means of core_diff's kicks row, and the kicks between the halves enter through each column's residual. The enables' arrivals are a term of their own: a step arrives late by the routed rise delay of the enable that turns it on, less the mean of the 64, and a positive path and its negative twin take the same arrivals, because one enable drives both gates. Its bench (model/bench_diff.py) takes the parameters at the corner and seed from operating points of beitone_diff's whole circuit at each of the 30 ring states with an ac run at the last, core_diff's step bench with beitone_diff's buffers, bias and filters as the load, and the rise delays of benches/enable_delays_diff.spice, and runs the whole circuit's tone_diff deck beside them on the same seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 14 14 8 8
+
+   * - Figure of outp - outn, tt (sign-off run, model bench)
+     - Limit
+     - seed 1
+     - seed 2
+     - Unit
+     - Row
+   * - THD, model
+     -
+     - -73.2
+     - -75.1
+     - dBc
+     -
+   * - THD, whole circuit
+     - at most -70
+     - -74.1
+     - -76.3
+     - dBc
+     - thd_aim_mismatch
+   * - model against the whole circuit
+     - at most 3
+     - 0.94
+     - 1.19
+     - dB
+     - model_agreement
+   * - HD2, model and whole circuit
+     -
+     - -78.6, -81.9
+     - -78.0, -80.1
+     - dBc
+     -
+   * - HD3, model and whole circuit
+     -
+     - -75.3, -75.7
+     - -79.2, -79.7
+     - dBc
+     -
+   * - HD5, model and whole circuit
+     -
+     - -87.4, -87.2
+     - -89.0, -88.9
+     - dBc
+     -
+   * - worst HD3 of 16 model draws about the seed
+     - at most -62
+     - -73.5
+     - -76.6
+     - dBc
+     - hd3_mismatch_model
+   * - worst HD5 of 16 model draws about the seed
+     - at most -62
+     - -80.3
+     - -81.1
+     - dBc
+     - hd5_mismatch_model
+   * - noise of outp - outn, 1 kHz to 1 GHz, estimate
+     -
+     - 79.6
+     - 79.0
+     - uV rms
+     -
+
+Without mismatch the model reads -75.96 dBc of THD against -76.62 dBc of the whole circuit at tt (0.66 dB apart, yield run). Its HD3 is within 0.4 dB of the circuit's, while its HD2 without mismatch reads -87.3 against -98.6 dBc, below the THD by 11 dB either way. The rows on the two seeds are the project's: the model within 3 dB of the whole circuit (model_agreement), the whole circuit within the -70 dBc aim (thd_aim_mismatch), and the worst HD3 and HD5 of 16 model draws at most -62 dBc (hd3_mismatch_model, hd5_mismatch_model). Those draws are taken about each seed's own parameters with the spread of model/spread.json, which make yield writes, so every draw carries the seed's mismatch and a drawn one on top, a pessimistic figure.
+
+The yield run draws both halves from one ladder, with each half's arrays, buffers and summing resistors on their own and the routed arrivals kept (doc/yield.rst, above). The difference's worst of 1000 draws reads -75.5 dBc of HD2, -72.4 dBc of HD3, -82.4 dBc of HD5 and -71.6 dBc of THD, and a run of 16 draws has a median worst of -79.0, -74.1, -86.1 and -73.2 dBc. The halves' random HD2 therefore sits near -79 dBc for the worst of 16, below the systematic HD3 of about -77 dBc that the kicks leave, and every draw meets the -70 dBc aim.
+
+The output noise of outp - outn is 79.3 uV rms from 1 kHz to 1 GHz at tt, against a differential fundamental of 118.4 mV rms, from a .noise run of the whole circuit held at the ring's last state (yield run, model bench without mismatch). It is an estimate, because the ring's switching is not in it. beitone's out reads 56.4 uV rms against 59.2 mV rms in the same run.
+
 core_diff's own rows are judged on its drawn layout extracted with capacitance and wire resistance (signoff/core_diff.toml), with beitone_diff's buffers, bias and filters as the columns' load. The step means are each column's average over each clock period, so that a switch's kick counts by its area.
 
 .. list-table::
@@ -571,13 +655,13 @@ core_diff's own rows are judged on its drawn layout extracted with capacitance a
      - Unit
    * - differential comb THD of the columns at the step ends (core_function)
      - -55
-     - -112.6
-     - -97.5
+     - -112.7
+     - -97.4
      - -109.1
      - dBc
    * - differential comb THD of the columns' step means (kicks, unmet)
      - -75
-     - -70.5
+     - -71.1
      - -69.4
      - -72.0
      - dBc
@@ -593,7 +677,7 @@ core_diff's own rows are judged on its drawn layout extracted with capacitance a
      - 0.827
      - 0.503
      - ns
-   * - comb THD of the tap levels at rest (tap_levels)
+   * - comb THD of the tap levels at rest, the wires bench's run at the extracted wire (tap_levels)
      - -80
      - -104.1
      - -97.4
@@ -620,8 +704,7 @@ Unmet and open items
 - HD2 at out at ss_cold is -67.7 dBc (THD -67.6 dBc, sign-off run, extracted core), short of the -70 dBc aimed for by the design after three recorded attempts on the switches and two on the straps' capacitance (doc/failures.rst, Extracted core and Ladder straps). It read -68.9 dBc before the ladder was drawn again for the wires' spread. The THD row of -55 dBc keeps 12.4 dB of margin. It stands in signoff/pending as hd2_ss_cold.
 - The column's mid-step crossing spreads over 1.33 ns of the taps at tt and 2.05 ns at ss_cold (core_steps, extracted with wire resistance, sign-off run), against an aim of 0.1 ns, because turn-off kicks of 10 to 30 mV cross the 2.4 mV steps at the ladder's ends. The switches' own turn-on spread is 0.11 and 0.16 ns. It stands in signoff/pending as step_spread.
 - The THD stretch goal of -65 dBc at tt is met at -71.5 dBc. It gates nothing.
-- core_diff's differential comb THD of the columns' step means misses the project's -75 dBc row (kicks) at every corner after three recorded attempts. It stands in signoff/pending as core_diff:spec:kicks, and the difference at beitone_diff's outputs meets its -70 dBc aim at every corner without mismatch.
-- beitone_diff's behavioural model, its spread over mismatch and its own planted fault are not built yet and stand in signoff/pending.
+- core_diff's differential comb THD of the columns' step means misses the project's -75 dBc row (kicks) at every corner after three recorded attempts. It stands in signoff/pending as core_diff:spec:kicks, and the difference at beitone_diff's outputs meets its -70 dBc aim at every corner without mismatch and on the two fixed seeds at tt (row thd_aim_mismatch).
 - The 3.3 V variant is later work and not built. It stands in signoff/pending, and the locked limits of the variant are kept in signoff/beitone_3v3.limits.toml.
 - The bias, the buffers and the filter are simulated from their schematics with junction areas and estimated wire loads. Only the cores are drawn. It is signed off with its wire resistance extracted, and the whole circuit holds its capacitance alone (Views).
 - The sequencer's vddd currents are estimates of OpenSTA, and the output noise is an estimate from .noise.

@@ -198,7 +198,7 @@ The pseudo-differential output and the 3.3 V variant were reviewed by reading an
    * - A differential budget that treats each half's HD2 as systematic is optimistic. Each half's random HD2 is about -77 dBc rms, mostly from the buffers' step error, and the random parts of the two halves add, so the difference reads about -80 dBc for a typical draw and -75 dBc for the worst of 16.
      - medium
      - The differential even harmonics are budgeted from the halves' random HD2, and the model draws the two halves on their own.
-     - tone_diff at every corner (signoff/beitone_diff.toml); the fixed-seed mismatch run and the model's differential yield are not built yet and stand in signoff/pending
+     - tone_diff at every corner and the whole circuit on the model bench's two fixed seeds at tt (row thd_aim_mismatch, -74.1 and -76.3 dBc, ci sign-off run of commit 0521ab5); the model's differential yield (make yield on commit 05bd536, doc/yield.rst), whose HD2 of the difference has a median worst of 16 of -79.0 dBc and a worst of 1000 of -75.5 dBc
    * - In the 3.3 V variant, a bias_en taken straight from the 1.2 V sequencer leaves every PMOS clamp of the 3.3 V bias and buffers on, so nothing runs. Shifting bias_en for the whole macro instead puts 3.3 V on the 1.2 V end switch.
      - high
      - One level shifter for bias_en, low while pd is high, and every device on the 3.3 V side an hv device, the end switch included.
@@ -215,7 +215,7 @@ The pseudo-differential output and the 3.3 V variant were reviewed by reading an
 Pseudo-differential macro
 -------------------------
 
-The plan for the pseudo-differential output was read a second time once runs of the signed-off core with its wire resistors scaled, a small charge-sharing computation and a copy of the whole circuit with the negative half added were to hand. The first cases below come from those runs, the later ones from a reading of the plan for a macro of its own. Each row names the run that covers it here. Rows whose cover is not built yet say so, and stand in signoff/pending.
+The plan for the pseudo-differential output was read a second time once runs of the signed-off core with its wire resistors scaled, a small charge-sharing computation and a copy of the whole circuit with the negative half added were to hand. The first cases below come from those runs, the later ones from a reading of the plan for a macro of its own. Each row names the run that covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +236,7 @@ The plan for the pseudo-differential output was read a second time once runs of 
    * - Kicks between the halves. A negative array's kick on a tap that a positive column reads depends on the two arrays' relative shift, so the comb does not null it and its odd part survives the difference. A copy of the whole circuit with a schematic negative half read outp's HD3 at -78.3 dBc (-87.8 dBc with four arrays) and the difference at -75.3 dBc THD.
      - high
      - core_diff is run in its step bench on its schematic before the drawing. Column capacitance times the ladder's resistance at the taps is cut if the kicks show.
-     - core_diff's row kicks (at most -75 dBc) reads -73.0 dBc on the schematic at tt and -70.5, -69.4 and -72.0 dBc extracted with wire resistance at tt, ss_cold and ff_hot (ci sign-off run of commit c6e42fb). Three smaller switch cells did not help, because the enables' arrival errors weigh as much as the kicks (doc/failures.rst, Pseudo-differential macro), so the row stands in signoff/pending. The difference at the outputs reads -76.6, -75.9 and -77.3 dBc of THD (tone_diff, extracted core_diff, the same run).
+     - core_diff's row kicks (at most -75 dBc) reads -73.0 dBc on the schematic at tt and -71.1, -69.4 and -72.0 dBc extracted with wire resistance at tt, ss_cold and ff_hot (ci sign-off run of commit 0521ab5). Three smaller switch cells did not help, because the enables' arrival errors weigh as much as the kicks (doc/failures.rst, Pseudo-differential macro), so the row stands in signoff/pending. The difference at the outputs reads -76.6, -75.9 and -77.3 dBc of THD (tone_diff, extracted core_diff, the same run). The model carries the kicks through each column's step residual from core_diff's step bench (model/differential.py).
    * - A wrongly wired negative half passed every check. Read as the mirror of the positive enables, the negative gates reverse a second time on top of the core's reversed tap wiring, so outn equals outp while LVS and the core's function row pass. A fault patched into a core's schematic alone never reaches a bench, because the whole circuit simulates the extracted core.
      - medium
      - Each negative gate takes its positive twin's enable, so the reversal lies in core_diff's tap wiring alone. A core fault is patched into the layout script and the schematic together.
@@ -256,20 +256,20 @@ The plan for the pseudo-differential output was read a second time once runs of 
    * - The kicks row could not fail on kicks. A step bench that reads each column at the step's end, 16.7 ns after the edge, misses a kick that dies in about 0.3 ns, while what reaches the outputs is its area.
      - high
      - The differential comb THD of the columns is taken from each step's mean over its clock period.
-     - core_diff's kicks row (model/measure/steps.py and its tests); the model's kick terms are not built yet
+     - core_diff's kicks row (model/measure/steps.py and its tests); the model's step areas against each step's end level, which count a kick by its area, held to the whole circuit by beitone_diff's model_agreement row (0.94 and 1.19 dB on the two seeds)
    * - Twins switch on one edge, while outp's step k + 15 comes from another enable than outn's step k, so the difference keeps the enables' arrival errors, even orders included. The doubled load made a second routed sequencer with no row of its own.
      - medium
      - beitone_diff gets its own flow run with the doubled load (logic/flow_diff), held to the flow's rows and to an enable spread below core_diff's break-before-make gap, and its arrivals go into beitone_diff's whole circuit and core_diff's step bench.
-     - beitone_diff's rows flow_diff_violations, flow_diff_setup_slack, flow_diff_hold_slack and enable_spread_diff (0.329 ns against 0.48 ns); core_diff's break_before_make. The arrival errors set half of the kicks figure (above). The model's shared arrival errors are not built yet.
+     - beitone_diff's rows flow_diff_violations, flow_diff_setup_slack, flow_diff_hold_slack and enable_spread_diff (0.329 ns against 0.48 ns); core_diff's break_before_make. The arrival errors set half of the kicks figure (above). The model gives each step the routed rise delay of its enable, the same for a positive path and its negative twin (model/differential.py, tests/test_differential.py).
    * - The power-down current of eight arrays, eight buffers and two biases sat at the 2 uA row: a copy through beitone's power-down bench read 2.003 uA at ff_hot.
      - medium
      - One bias for the eight buffers (bias_diff), and buffers whose tails are clamped while pd is high (buffer_diff), because the floating tails drew current from vdda and from refh through the columns.
-     - beitone_diff's idd_powerdown row, 1.431 uA at ff_hot (powerdown_diff, extracted core_diff, ci sign-off run of commit c6e42fb); buffer_diff's loop and bias_diff's start-up rows
+     - beitone_diff's idd_powerdown row, 1.431 uA at ff_hot (powerdown_diff, extracted core_diff, ci sign-off run of commit 0521ab5); buffer_diff's loop and bias_diff's start-up rows
    * - A negative array read in forward order scales the differential fundamental by 0.71 to 0.83, which the 140 mV floor catches by 6 mV at best, on a long bench.
      - medium
      - A row on the columns' differential fundamental over twice the positive one, within 1 +/- 0.05, in core_diff's step bench.
-     - core_diff's halves_ratio row and its layout fault (above); beitone_diff's own planted fault is not built yet
+     - core_diff's halves_ratio row and its layout fault (above); beitone_diff's own planted fault, buffer_diff's Miller capacitor a tenth of its length, fails buffer_stability_diff on the short loop bench
    * - CPU of beitone_diff's runs, its fault, a second flow and core_diff's benches brought CI to 160 to 170 CPU minutes, against 170.
      - high
-     - The model bench's two seeds will carry the -70 dBc aim over mismatch, and the fault aims at core_diff's step bench.
-     - The README's CPU table; the model bench and its seeds are not built yet
+     - The model bench's two seeds carry the -70 dBc aim over mismatch, core_diff's fault aims at its step bench and beitone_diff's at the loop bench.
+     - beitone_diff's rows model_agreement, thd_aim_mismatch, hd3_mismatch_model and hd5_mismatch_model; the README's CPU table (146.0 CPU minutes for the whole of CI, ci run of commit 0521ab5)

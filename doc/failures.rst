@@ -253,7 +253,7 @@ beitone_diff's power-down current sat at its 2 uA row at ff_hot: 2.003 uA with t
    Cause: the buffer's tail node floats once pd is asserted and takes microseconds to discharge through the input pair. During the 300 to 500 ns window the tail capacitor still draws from vdda, and the input pair pulls each column toward 0.06 V, so 27 to 32 nA flows from refh through the off switches into each buffer input, where the dc input current is 7 pA. Split by block, the eight buffers took 1.245 uA, the arrays 468 nA of vdda, refh 243 nA and bias_diff 21.7 nA (powerdown_diff, ff_hot, extracted core_diff, with a meter on each block's supply).
    Fix: buffer_diff, beitone's buffer with the tail clamped to vssa while pd is high. powerdown_diff reads 1.430 uA at ff_hot, refh 57 nA, and no tone figure moves by more than 0.01 dB. A clamp to vdda was worse (711 against 274 nA on a one-buffer bench at ff_hot), because the input pair's gate leakage then pulled the column to 1.0 V. beitone keeps its own buffer, whose locked rows are met, although the same clamp takes its power-down current from 0.996 to 0.753 uA in a copy of its bench.
 
-The kicks between the halves miss the -75 dBc row of core_diff: the differential comb THD of the columns' step means read -71.3, -69.4 and -72.2 dBc at tt, ss_cold and ff_hot (core_steps, core_diff extracted with wire resistance, before the straps were cut), and reads -70.5, -69.4 and -72.0 dBc on the final drawing (ci sign-off run of commit c6e42fb).
+The kicks between the halves miss the -75 dBc row of core_diff: the differential comb THD of the columns' step means read -71.3, -69.4 and -72.2 dBc at tt, ss_cold and ff_hot (core_steps, core_diff extracted with wire resistance, before the straps were cut), and reads -70.5, -69.4 and -72.0 dBc on the final drawing (ci sign-off run of commit c6e42fb), and -71.1, -69.4 and -72.0 dBc with buffer_diff as the columns' load (ci sign-off run of commit 0521ab5).
    Cause: two parts of about equal weight. The kicks on the taps (the tap's step mean) read -73.2, -72.3 and -74.0 dBc, set by the column capacitance (about 43 fF at rc: 17 fF of buffer input, 14 fF of switches, 12 fF of column wire) times the ladder's resistance at the taps. The columns' lag behind their taps reads -76.7, -73.5 and -77.3 dBc. It comes from the routed enable arrivals, which the difference keeps because outp's step k + 15 and outn's step k come from different enables. With every enable given the same delay, the lag falls from -77.8 to -90.1 dBc and the row's figure to -75.1 dBc (core_steps, tt, schematic).
    Attempt 1: switch NMOS 0.6 to 0.3 um, which cuts the column from 31 to 25.7 fF on the schematic. The figure moved from -73.0 to -73.5 dBc (core_steps, tt, schematic).
    Attempt 2: minimum NMOS (0.15 by 0.25 um) with the PMOS removed, in the rc netlist of tt. The tap kicks fell to -75.4 dBc but the lag rose to -72.1 dBc, because the higher switch resistance makes the settling vary more over the taps, and the figure read -69.9 dBc.
