@@ -130,7 +130,7 @@ def states_control(vddd, columns=("col",), buffers=("buf",), outputs=("v(out)",)
                 + [f"v(xbeitone.{name}{a})" for name in buffers for a in range(4)] + list(outputs))
     nodes = [f"v(xbeitone.xcore.tap{j})" for j in range(behaviour.TAPS)] + ac_nodes
 
-    # klu halves the time of each operating point, which falls back to gmin stepping at every state
+    # each operating point falls back to gmin stepping, which takes about 3.8 s a state on klu against 5.4 s
     lines = enable_sources() + [".options klu", ".control", "set num_threads=1", "set filetype=binary"]
     on = set()
     for state in range(behaviour.STEPS):
