@@ -100,7 +100,7 @@ Electrical characteristics
 
 Min and max are over the three corners and typ is at tt, unless a row names one corner. Each figure comes from one of three runs:
 
-- sign-off: `make test` run by `.ci/run` on a clean clone of commit 0521ab5, in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/beitone_diff.toml, signoff/core.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/core_diff.toml; beitone's benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
+- sign-off: `make test` run by `.ci/run` on a clean clone of commit 0521ab5 (run again on commit 8e6a721, which changes only docs and a comment, with the same figures to the fourth digit), in which `signoff run` gave SIGNOFF PASS for signoff/beitone.toml, signoff/beitone_diff.toml, signoff/core.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/core_diff.toml; beitone's benches are tone, powerdown, buffer_loop, bias_startup, buffer_dc, model and flow;
 - views: `make views`, beitone's part on commit 4d3ebe9 and beitone_diff's on commit bebf679, the model bench at each corner with the extracted core and again with the schematic, and the tone benches with the cores' wire resistance extracted too (tables below);
 - yield: `make yield` on commit 05bd536, the 1000-draw yield of both models at tt;
 - flow: the flow bench of the same sign-off run, from OpenSTA at the typical library.

@@ -272,4 +272,4 @@ The plan for the pseudo-differential output was read a second time once runs of 
    * - CPU of beitone_diff's runs, its fault, a second flow and core_diff's benches brought CI to 160 to 170 CPU minutes, against 170.
      - high
      - The model bench's two seeds carry the -70 dBc aim over mismatch, core_diff's fault aims at its step bench and beitone_diff's at the loop bench.
-     - beitone_diff's rows model_agreement, thd_aim_mismatch, hd3_mismatch_model and hd5_mismatch_model; the README's CPU table (146.0 CPU minutes for the whole of CI, ci run of commit 0521ab5)
+     - beitone_diff's rows model_agreement, thd_aim_mismatch, hd3_mismatch_model and hd5_mismatch_model; the README's CPU table (150.2 CPU minutes for the whole of CI, ci run of commit 8e6a721)

@@ -98,16 +98,16 @@ The sequencer is routed by the kit's stock OpenROAD flow (`make flow`, logic/flo
 
 ## CI time
 
-`.ci/run` of the run above took 146.0 CPU minutes (8,708 s of user and 50 s of system time, /usr/bin/time around .ci/run) and 42 minutes on 8 cores, using 3.4 cores on average. CI stops at 120 minutes, and on a machine with 2 cores the same run needs at least 73. `make test` writes the CPU time of each configuration's sign-off run to build/cpu.
+`.ci/run` on a clean clone of commit 8e6a721, which differs from the run above only in the README, doc/, one reason text in signoff/pending and one comment, gave the same verdicts and the same figures to the fourth digit. It took 150.2 CPU minutes (8,962 s of user and 53 s of system time, /usr/bin/time around .ci/run, empty HOME) and 43 minutes on 8 cores, using 3.5 cores on average. The run of commit 0521ab5 took 146.0 CPU minutes. CI stops at 120 minutes, and on a machine with 2 cores the same run needs at least 75. `make test` writes the CPU time of each configuration's sign-off run to build/cpu.
 
-| Configuration | CPU minutes |
+| Configuration | CPU minutes, run of commit 8e6a721 |
 |---|---|
-| signoff/beitone.toml | 54.1 |
-| signoff/core_diff.toml | 39.5 |
-| signoff/beitone_diff.toml | 35.8 |
-| signoff/core.toml | 13.1 |
+| signoff/beitone.toml | 56.3 |
+| signoff/core_diff.toml | 39.3 |
+| signoff/beitone_diff.toml | 37.4 |
+| signoff/core.toml | 13.8 |
 | signoff/crossings.toml | 0.2 |
-| apt and pip, the build (layouts, both flows, the cosimulation library) and the unit tests | 3.4 |
+| apt and pip, the build (layouts, both flows, the cosimulation library) and the unit tests | 3.2 |
 
 The benches behind them, with the runs that each makes in CI and the CPU time of one run, timed with /usr/bin/time around `signoff sim`, or read from the model benches' own logs, on the commit named:
 
