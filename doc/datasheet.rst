@@ -127,23 +127,23 @@ For distortion, min is the best corner and max the worst. The supply currents of
      - sign-off
    * - THD, 2nd to 11th harmonic
      - extracted core with wires
-     - -77.1
-     - -74.8
-     - -69.2
+     - -74.2
+     - -72.8
+     - -68.4
      - dBc
      - views
    * - THD, 2nd to 11th harmonic
      - schematic
-     - -82.9
-     - -82.9
-     - -75.1
+     - -77.9
+     - -77.9
+     - -73.6
      - dBc
      - views
    * - THD, 2nd to 11th harmonic
      - model
-     - -74.8
-     - -72.8
-     - -67.8
+     - -71.5
+     - -70.0
+     - -66.2
      - dBc
      - views
    * - HD2
