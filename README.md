@@ -146,7 +146,7 @@ Any one bench runs at one corner with `make tone CORNER=ss_cold` (also powerdown
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy, pytest and the klayout module (layout/core.py draws the cores with the kit's PCells), matplotlib for the plots, the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD and Yosys, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, GNU make, patch, Python 3 with numpy, pytest and the klayout module (layout/core.py draws the cores with the kit's PCells), matplotlib and Pillow for the plots and their tests, the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD and Yosys, and the `signoff` command, which judges every row of the specification. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout
 
