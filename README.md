@@ -98,16 +98,16 @@ The sequencer is routed by the kit's stock OpenROAD flow (`make flow`, logic/flo
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 3b927c9, which differs from commit 0521ab5 only in the README, doc/, one reason text in signoff/pending, one comment and the Python packages that `.ci/run` installs, gave the same verdicts and the same figures to the fourth digit. It took 199.1 CPU minutes (11,873 s of user and 74 s of system time, /usr/bin/time around .ci/run, empty HOME) and 54 minutes on 8 cores, using 3.7 cores on average. The same make test took 146.0 CPU minutes on commit 0521ab5 and 150.2 on commit 8e6a721, which may have been other machines; every configuration took longer in this run, by 1.2 to 1.5 times, and the cause was not measured. CI stops at 120 minutes, and on a machine with 2 cores the run of commit 3b927c9 needs at least 100. `make test` writes the CPU time of each configuration's sign-off run to build/cpu.
+`.ci/run` on a clean clone of commit 7b0c2ae, with a copy of the specification's folder beside it so that `signoff run` compared each locked limits copy (lock passed in every configuration), gave the same verdicts and the same figures to the fourth digit as the run of commit 0521ab5. Since that commit only the README, doc/, one reason text in signoff/pending, one comment and the Python packages that `.ci/run` installs have changed. It took 199.2 CPU minutes (11,881 s of user and 72 s of system time, /usr/bin/time around .ci/run, empty HOME) and 56 minutes on 8 cores, using 3.5 cores on average. A clean-clone run of commit 3b927c9 without that folder took 199.1 CPU minutes. The same make test took 146.0 CPU minutes on commit 0521ab5 and 150.2 on commit 8e6a721, which may have been other machines; every configuration took longer in the two later runs, by 1.2 to 1.5 times, and the cause was not measured. CI stops at 120 minutes, and on a machine with 2 cores the run of commit 7b0c2ae needs at least 100. `make test` writes the CPU time of each configuration's sign-off run to build/cpu.
 
-| Configuration | CPU minutes, run of commit 3b927c9 | run of commit 8e6a721 |
+| Configuration | CPU minutes, run of commit 7b0c2ae | run of commit 8e6a721 |
 |---|---|---|
-| signoff/beitone.toml | 82.4 | 56.3 |
-| signoff/beitone_diff.toml | 47.9 | 37.4 |
-| signoff/core_diff.toml | 47.6 | 39.3 |
+| signoff/beitone.toml | 80.8 | 56.3 |
+| signoff/core_diff.toml | 50.9 | 39.3 |
+| signoff/beitone_diff.toml | 45.9 | 37.4 |
 | signoff/core.toml | 16.7 | 13.8 |
 | signoff/crossings.toml | 0.2 | 0.2 |
-| apt and pip, the build (layouts, both flows, the cosimulation library) and the unit tests | 4.4 | 3.2 |
+| apt and pip, the build (layouts, both flows, the cosimulation library) and the unit tests | 4.7 | 3.2 |
 
 The benches behind them, with the runs that each makes in CI and the CPU time of one run, timed with /usr/bin/time around `signoff sim`, or read from the model benches' own logs, on the commit named:
 
